@@ -7,8 +7,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated channel test check signoff clean
-all: netlists generated
+LAYOUTS := build/layout/slab_opamp.gds build/layout/slab_gain_net.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists generated layout pictures crossings channel test check signoff clean
+all: netlists generated layout
 
 netlists: $(NETLISTS)
 
@@ -30,16 +33,36 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/raw/$*.spice > $@
 
+# the drawn core, from the Magic scripts; the opamp script takes its sizes from the
+# schematic's own size table
+layout: $(LAYOUTS)
+
+build/layout/slab_opamp.gds: layout/slab_opamp.tcl xschem/opamp_sizes.tcl
+	@mkdir -p build
+	$(MAGIC) layout/slab_opamp.tcl > build/layout_slab_opamp.log 2>&1 || { cat build/layout_slab_opamp.log; exit 1; }
+
+build/layout/slab_gain_net.gds: layout/slab_gain_net.tcl build/xschem/slab_gain_net.spice
+	@mkdir -p build
+	$(MAGIC) layout/slab_gain_net.tcl > build/layout_slab_gain_net.log 2>&1 || { cat build/layout_slab_gain_net.log; exit 1; }
+
+# layout pictures for the documents (committed)
+pictures: layout
+	klayout -zz -r layout/snapshot.py
+
 # main job: the whole channel at tt, gain from the clocked chain and offset at mid code
-channel: netlists
+channel: netlists layout
 	signoff sim signoff/slab.toml chain --corner tt --out build/channel/chain
 	signoff sim signoff/slab.toml offset --corner tt --samples 0 --out build/channel/offset
+
+# short benches at the crossings of the specification's ranges; not part of CI
+crossings: netlists layout
+	tclsh scripts/crossings.tcl 5
 
 test:
 	tclsh tests/all.tcl
 
 # every configuration, whole; the open items are printed after the verdicts
-signoff: netlists generated
+signoff: netlists generated layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

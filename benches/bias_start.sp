@@ -8,7 +8,8 @@
 
 * the supply starts at 1 us and reaches vdd after the ramp
 vsup sup 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
-vck ck 0 {vdd}
+* the sampling clock, the bridge and the code bits ramp with the supply
+eck ck 0 sup 0 1
 vsigp bp inp 0
 vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 oa oa ob ob out tro tro

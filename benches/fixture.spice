@@ -12,8 +12,11 @@ vreflate refl 0 pwl(0 {-vref*reflate} {tlate+1n} {-vref*reflate} {tlate+1u} 0)
 rref refs ref 10
 
 * bridge of four 3 kOhm arms on the supply, vd = vdd * xb, 1.5 kOhm at each input;
-* dcm lifts both ends of the bridge to move the common mode
-vexc exc 0 {vdd+dcm}
+* dcm lifts both ends of the bridge to move the common mode. The excitation and the code
+* inverters' supply follow node sup without loading it, so they ramp with the supply in
+* the start-up bench and the supply current stays the channel's own
+esup supcopy 0 sup 0 1
+vexc exc supcopy {dcm}
 vbot bot 0 {dcm}
 rb1 exc bp {3k*(1-xb)}
 rb2 bp bot {3k*(1+xb)}
@@ -22,7 +25,7 @@ rb4 bn bot {3k*(1-xb)}
 
 * code bits through kit inverters from their complements c0 to c5, which code_dc.spice
 * or code_stair.spice drives
-vdig dig 0 {vdd}
+edig dig 0 sup 0 1
 xinv0 c0 0 0 dig dig b0 sky130_fd_sc_hd__inv_1
 xinv1 c1 0 0 dig dig b1 sky130_fd_sc_hd__inv_1
 xinv2 c2 0 0 dig dig b2 sky130_fd_sc_hd__inv_1

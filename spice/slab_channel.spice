@@ -15,10 +15,10 @@ xa2 VDD VSS INN NB A2O IB2L TA2 TB2 slab_opamp
 xgain OA NA NB OB VSS slab_gain_net
 
 * difference stage around REF
-xdiff VDD VSS OA OB REF OUT IB3L A3O slab_diffamp_open
+xdiff VDD VSS OA OB REF OUT IB3L A3O TA3 TB3 slab_diffamp_open
 
-* trim into A1's pair drains, mid-scale dummy into A2's
-xdac VDD VSS REF IBDL B0 B1 B2 B3 B4 B5 TA1 TB1 TA2 TB2 TRF TRO slab_trim_dac
+* trim into A1's pair drains, mid-scale dummy into A2's and A3's
+xdac VDD VSS REF IBDL B0 B1 B2 B3 B4 B5 TA1 TB1 TA2 TB2 TA3 TB3 TRF TRO slab_trim_dac
 .ends slab_channel_open
 
 .subckt slab_channel VDD VSS INP INN REF OUT B0 B1 B2 B3 B4 B5

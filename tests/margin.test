@@ -50,6 +50,26 @@ test margin-mismatch {a show column that is not the listed device fails} -body {
     margin margin_mismatch
 } -result failed
 
+# three steering switches, gated by an inner bit complement, a bench bit and ground, sit
+# in triode; only the unit source, 0.45 - 0.38 V, is judged
+test margin-switch {devices gated by a switch pattern are left out} -body {
+    set code [catch {exec tclsh $script [file join $root tests cases margin_switch] \
+        m.xch.xcore.xdac -switches {b[0-5]} {*.bn[0-5]} 0 vdda 2>@1} output]
+    list $code [regexp -inline {margin_mv = \S+} $output]
+} -result {0 {{margin_mv = 70.0}}}
+
+# the same tables with no switch pattern judge the worst switch
+test margin-switch-off {without -switches the switches count} -body {
+    set code [catch {exec tclsh $script [file join $root tests cases margin_switch] \
+        m.xch.xcore.xdac 2>@1} output]
+    list $code [regexp -inline {margin_mv = \S+} $output]
+} -result {0 {{margin_mv = -180.0}}}
+
+test margin-switch-empty {-switches without a pattern fails} -body {
+    catch {exec tclsh $script [file join $root tests cases margin_switch] \
+        m.xch.xcore.xdac -switches 2>@1}
+} -result 1
+
 test margin-nolisting {tables without the expanded listing fail} -body {
     margin margin_nolisting
 } -result failed

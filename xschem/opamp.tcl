@@ -3,18 +3,7 @@
 # Usage: opamp.tcl [OUTFILE [name=value ...]], by default xschem/slab_opamp.sch
 source [file join [file dirname [info script]] schematic.tcl]
 
-array set p {
-    bias_w 25 bias_l 0.75 bias_n 7
-    tail_w 100 tail_l 0.75
-    sink_w 25 sink_l 0.75
-    pair_w 15 pair_l 3
-    pdiode_w 25 pdiode_l 0.75 pdiode_r 4
-    source_w 100 source_l 0.75
-    mirror_w 10 mirror_l 0.75 mirror_r 4
-    out_w 40 out_l 3.5 out_count 1
-    load_w 150 load_l 0.75 load_mult 4 load_n 6 ldiode_w 37.5
-    rz_l 35 cc_w 50 cc_l 50
-}
+source [file join [file dirname [info script]] opamp_sizes.tcl]
 set outfile [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] slab_opamp.sch]}]
 foreach arg [lrange $argv 1 end] {
     lassign [split $arg =] key value
@@ -117,8 +106,11 @@ for {set i 1} {$i <= $p(out_count)} {incr i} {
     append text [mos nfet_01v8 MO_$i [expr {1300 + 100 * $i}] 0 $p(out_w) $p(out_l) OUT TA VSS VSS]
 }
 append text [caption 1440 -60 "second stage, 16 x IB, L $p(out_l) um"]
-append text [stack pfet_01v8 LO $p(load_n) 1400 -660 $p(load_w) $p(load_l) VDD PO OUT VDD $p(load_mult)]
-append text [caption 1440 -1060 "output load, 16 x IB, L [expr {$p(load_n) * $p(load_l)}] um"]
+# parallel stacks as separate instances, so that each device draws its own mismatch
+for {set k 1} {$k <= $p(load_count)} {incr k} {
+    append text [stack pfet_01v8 LO$k $p(load_n) [expr {1400 + 100 * ($k - 1)}] -660 $p(load_w) $p(load_l) VDD PO OUT VDD]
+}
+append text [caption 1440 -1060 "output load, 16 x IB, $p(load_count) stacks, L [expr {$p(load_n) * $p(load_l)}] um"]
 
 # output load bias
 append text [stack nfet_01v8 LS $p(bias_n) 1800 0 $p(sink_w) $p(sink_l) PO IB VSS VSS]
@@ -131,14 +123,9 @@ append text [caption 1840 -1030 "No RD on the load or its diode, since the load'
 append text [resistor RZ 1600 -200 $p(rz_l) TA cz]
 append text "C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CC model=cap_mim_m3_1 W=$p(cc_w) L=$p(cc_l) MF=1 spiceprefix=X}\n"
 append text "C {devices/lab_pin.sym} 1600 -130 0 0 {name=l_CC_t lab=cz}\nC {devices/lab_pin.sym} 1600 -70 0 0 {name=l_CC_b lab=OUT}\n"
-append text [caption 1640 -260 "Cc and nulling resistor, bottom plate on OUT"]
+append text [caption 1640 -260 "Cc and nulling resistor, bottom plate on OUT; RZ above 1/gm of MO for phase lead in A3"]
 
-# wire loads
-set x 0
-foreach {net ff} {TA 12 TB 12 TAIL 8 PB 16 PO 6 IB 8 OUT 10 INP 5 INN 5} {
-    append text [wire_cap $net $x 600 $ff]
-    incr x 100
-}
+# no estimated wire loads: the cell is drawn, and its extracted netlist carries the wiring
 
 set file [open $outfile w]
 puts -nonewline $file $text

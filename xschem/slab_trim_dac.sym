@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 340 {}
-L 4 80 340 -80 340 {}
-L 4 -80 340 -80 -20 {}
+L 4 80 -20 80 380 {}
+L 4 80 380 -80 380 {}
+L 4 -80 380 -80 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -72.5 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
@@ -39,9 +39,13 @@ B 5 -82.5 237.5 -77.5 242.5 {name=DA dir=inout}
 T {DA} -72.5 234 0 0 0.2 0.2 {}
 B 5 -82.5 257.5 -77.5 262.5 {name=DB dir=inout}
 T {DB} -72.5 254 0 0 0.2 0.2 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=TRF dir=inout}
-T {TRF} -72.5 274 0 0 0.2 0.2 {}
-B 5 -82.5 297.5 -77.5 302.5 {name=TRO dir=inout}
-T {TRO} -72.5 294 0 0 0.2 0.2 {}
-T {@symname} -60 345 0 0 0.2 0.2 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=EA dir=inout}
+T {EA} -72.5 274 0 0 0.2 0.2 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=EB dir=inout}
+T {EB} -72.5 294 0 0 0.2 0.2 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=TRF dir=inout}
+T {TRF} -72.5 314 0 0 0.2 0.2 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=TRO dir=inout}
+T {TRO} -72.5 334 0 0 0.2 0.2 {}
+T {@symname} -60 385 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 # Types out slab_trim_dac.sch and .sym: reference loop, 64 G9 units, steering, G10 attenuators
 source [file join [file dirname [info script]] schematic.tcl]
 
-set ports {VDD VSS REF IB B0 B1 B2 B3 B4 B5 TA TB DA DB TRF TRO}
+set ports {VDD VSS REF IB B0 B1 B2 B3 B4 B5 TA TB DA DB EA EB TRF TRO}
 
 # One transistor; the kit symbols put the nfet drain and the pfet source on top
 proc mos {type name x y drain gate source body w l} {
@@ -125,16 +125,18 @@ foreach side {A B} y {1400 2700} {
     }
     append text [stack nfet_01v8 MN${side}O 14 3400 $y T$side S$side VSS VSS 2 0.75]
 }
-append text [note 3600 1300 "G10 dummy pair, 1 uA into DA and DB"]
+append text [note 3600 1300 "G10 dummy pairs, 1 uA into DA and DB for A2, EA and EB for A3"]
 append text [stack nfet_01v8 MND1 14 3700 1400 SD SD VSS VSS 2 0.75]
 append text [stack nfet_01v8 MND2 14 3800 1400 SD SD VSS VSS 2 0.75]
 append text [stack nfet_01v8 MNDA 14 3900 1400 DA SD VSS VSS 2 0.75]
 append text [stack nfet_01v8 MNDB 14 4000 1400 DB SD VSS VSS 2 0.75]
+append text [stack nfet_01v8 MNEA 14 4100 1400 EA SD VSS VSS 2 0.75]
+append text [stack nfet_01v8 MNEB 14 4200 1400 EB SD VSS VSS 2 0.75]
 
 # Wiring estimates
 append text [note 0 4100 "estimated wiring, 0.1 fF/um"]
 set x 0
-foreach {net femtofarad} {VG 60 SA 40 SB 40 SD 6 TA 10 TB 10 DA 10 DB 10 TRO 5 VH 4
+foreach {net femtofarad} {VG 60 SA 40 SB 40 SD 6 TA 10 TB 10 DA 10 DB 10 EA 10 EB 10 TRO 5 VH 4
                            B5 30 BN5 30 B4 16 BN4 16 B3 8 BN3 8 B2 4 BN2 4} {
     append text [wire_cap $net $x 4200 $femtofarad]
     incr x 100

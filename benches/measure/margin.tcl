@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Saturation margin from ngspice "show m : vds vdsat id" tables and the expanded listing
-# Usage: margin.tcl DIR PREFIX ... ; reads DIR/expanded.txt and every DIR/headroom_*.txt
+# Usage: margin.tcl DIR PREFIX ... [-switches GATE ...]; reads DIR/expanded.txt and every
+# DIR/headroom_*.txt
 
 # show cuts device names to 21 characters, so its columns are matched by position with
 # the devices of "listing e", which it prints in reverse order; every column is checked
@@ -9,7 +10,9 @@
 # The lower devices of a series stack (same gate, drain on the next one's source) run in
 # triode by design, so a stack is judged by its drain-end device alone. Devices under
 # 0.5 uA, a tenth of a bias line, are left out: the start-up switch carries only the
-# pull-up's standby current and works in triode by design.
+# pull-up's standby current and works in triode by design. A device whose gate net matches
+# one of the -switches patterns (a code bit, or a rail for the DAC's fixed unit) is a
+# steering switch, which runs in triode by design and is left out too.
 
 proc fail {message} {
     puts stderr "margin.tcl: $message"
@@ -87,8 +90,17 @@ proc read_table {path} {
     return $columns
 }
 
+set switches {}
+set marker [lsearch -exact $argv -switches]
+if {$marker >= 0} {
+    set switches [lrange $argv [expr {$marker + 1}] end]
+    set argv [lrange $argv 0 [expr {$marker - 1}]]
+    if {[llength $switches] == 0} {
+        fail "-switches needs at least one gate pattern"
+    }
+}
 if {[llength $argv] < 2} {
-    fail "usage: margin.tcl DIR PREFIX ..."
+    fail "usage: margin.tcl DIR PREFIX ... \[-switches GATE ...\]"
 }
 set folder [lindex $argv 0]
 set prefixes [lrange $argv 1 end]
@@ -111,6 +123,11 @@ foreach device $devices {
     foreach prefix $prefixes {
         if {[string match $prefix* $name]} {
             set chosen 1
+        }
+    }
+    foreach pattern $switches {
+        if {[string match $pattern $gate]} {
+            set chosen 0
         }
     }
     if {$chosen && ![dict exists $upper $drain|$gate]} {
