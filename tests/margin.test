@@ -70,6 +70,13 @@ test margin-switch-empty {-switches without a pattern fails} -body {
         m.xch.xcore.xdac -switches 2>@1}
 } -result 1
 
+# the stack's lower device is listed with drain and source swapped and a negative vds; it
+# is turned and left out, so the drain-end device's 0.32 - 0.20 V is the worst, and the
+# PMOS with show's positive vds counts 150 mV
+test margin-turned {a device listed source first is turned by the sign of vds} -body {
+    margin margin_turned
+} -result 120.0
+
 test margin-nolisting {tables without the expanded listing fail} -body {
     margin margin_nolisting
 } -result failed

@@ -16,9 +16,9 @@ append text [chain FA 19 OA NA 0 0]
 append text [chain G 2 NA NB 0 200]
 append text [chain FB 19 NB OB 0 400]
 append text [unit RDUM_2 1260 400 VSS VSS]
-append text [note 0 -80 "Cf 0.5 pF MIM across each Rf, which keeps A1 and A2 stable as followers in common mode"]
-append text [mim CFA 1400 0 OA NA 13.2 13.2]
-append text [mim CFB 1400 400 OB NB 13.2 13.2]
+append text [note 0 -80 "Cf 0.4 pF MIM across each Rf, which keeps A1 and A2 stable as followers in common mode"]
+append text [mim CFA 1400 0 OA NA 11.8 11.8]
+append text [mim CFB 1400 400 OB NB 11.8 11.8]
 append text [note 0 660 "no estimated wiring: the cell is drawn and extracted"]
 write_file [file join $here slab_gain_net.sch] $text
 symbol [file join $here slab_gain_net.sym] slab_gain_net {OA NA NB OB VSS}

@@ -9,5 +9,5 @@ array set p {
     mirror_w 10 mirror_l 0.75 mirror_r 4
     out_w 40 out_l 3.5 out_count 1
     load_w 150 load_l 0.75 load_count 4 load_n 6 ldiode_w 37.5
-    rz_l 60 cc_w 45 cc_l 45
+    rz_l 80 cc_w 42 cc_l 42
 }

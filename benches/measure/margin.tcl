@@ -8,7 +8,9 @@
 # against the first 21 characters of its listed name.
 #
 # The lower devices of a series stack (same gate, drain on the next one's source) run in
-# triode by design, so a stack is judged by its drain-end device alone. Devices under
+# triode by design, so a stack is judged by its drain-end device alone; drain and source
+# are taken from the sign of vds, since an extracted layout may name them either way.
+# Note that show prints a PMOS's vds, vdsat and id positive in normal operation. Devices under
 # 0.5 uA, a tenth of a bias line, are left out: the start-up switch carries only the
 # pull-up's standby current and works in triode by design. A device whose gate net matches
 # one of the -switches patterns (a code bit, or a rail for the DAC's fixed unit) is a
@@ -110,28 +112,23 @@ if {[llength $tables] == 0} {
     fail "no headroom_*.txt in $folder"
 }
 
-# stack members below the drain end
-set upper [dict create]
+# chosen devices: under a prefix, and not a switch
+set chosen [dict create]
 foreach device $devices {
     lassign $device name drain gate source
-    dict set upper $source|$gate 1
-}
-set judged [dict create]
-foreach device $devices {
-    lassign $device name drain gate source
-    set chosen 0
+    set wanted 0
     foreach prefix $prefixes {
         if {[string match $prefix* $name]} {
-            set chosen 1
+            set wanted 1
         }
     }
     foreach pattern $switches {
         if {[string match $pattern $gate]} {
-            set chosen 0
+            set wanted 0
         }
     }
-    if {$chosen && ![dict exists $upper $drain|$gate]} {
-        dict set judged $name 1
+    if {$wanted} {
+        dict set chosen $name 1
     }
 }
 
@@ -142,14 +139,29 @@ foreach path $tables {
     if {[llength $columns] != [llength $listed]} {
         fail "$path: [llength $columns] devices against [llength $listed] in the listing"
     }
-    set counted 0
+
+    # An extracted layout names drain and source as drawn, so a device whose vds is negative
+    # (show prints vds in the device's own polarity, positive for NMOS and PMOS alike when
+    # drain and source are as listed) is turned before the stack members are found
+    set oriented {}
+    set upper [dict create]
     foreach column $columns device $listed {
         lassign $column short vds vdsat id
-        set name [lindex $device 0]
+        lassign $device name drain gate source
         if {$short ne [string range $name 0 [expr {[string length $short] - 1}]] || [string length $short] < 10} {
             fail "$path: column $short does not match listed device $name"
         }
-        if {![dict exists $judged $name] || abs($id) < 5e-7} continue
+        if {$vds < 0} {
+            lassign [list $source $drain] drain source
+        }
+        lappend oriented [list $name $drain $gate $vds $vdsat $id]
+        dict set upper $source|$gate 1
+    }
+
+    set counted 0
+    foreach device $oriented {
+        lassign $device name drain gate vds vdsat id
+        if {![dict exists $chosen $name] || [dict exists $upper $drain|$gate] || abs($id) < 5e-7} continue
         incr counted
         set margin [expr {1000*(abs($vds) - abs($vdsat))}]
         if {$worst eq {} || $margin < [lindex $worst 0]} {
