@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/layout/slab_opamp.gds build/layout/slab_gain_net.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists generated layout pictures crossings channel test check signoff clean
+.PHONY: all netlists generated layout pictures crossings overdrive trim-record channel test check signoff clean
 all: netlists generated layout
 
 netlists: $(NETLISTS)
@@ -58,7 +58,27 @@ channel: netlists layout
 crossings: netlists layout
 	tclsh scripts/crossings.tcl 5
 
-test:
+# VGS - VT of each matched group at tt and ss, a record for the datasheet; not part of CI.
+# The deck names schematic devices, so it runs on a copy of the configuration with --schematic
+overdrive: netlists
+	@mkdir -p build/overdrive
+	{ cat signoff/slab.toml; printf '\n[[bench]]\nname = "overdrive"\ndeck = "benches/overdrive.sp"\n'; } > build/overdrive/slab.toml
+	signoff sim build/overdrive/slab.toml overdrive --corner tt --schematic --out build/overdrive/tt
+	signoff sim build/overdrive/slab.toml overdrive --corner ss --schematic --out build/overdrive/ss
+
+# The production trim bench takes about 10 minutes a run, so its 75 runs would not fit in
+# CI; it runs from a copy of the configuration with the bench added, once a corner here and
+# once at tt in the tests
+build/trim.toml: signoff/slab.toml
+	@mkdir -p build
+	{ cat signoff/slab.toml; printf '\n[[bench]]\nname = "trim"\ncommand = "tclsh scripts/trim_bench.tcl"\ncell = ["sky130_fd_sc_hd__inv_1", "slab_bias", "slab_opamp", "slab_gain_net", "slab_diff_net", "slab_trim_dac"]\nminutes = 30\n'; } > $@
+
+trim-record: netlists layout build/trim.toml
+	for corner in tt ss ff; do \
+	  signoff sim build/trim.toml trim --corner $$corner --samples 0 --out build/trim_record/$$corner > build/trim_record_$$corner.log 2>&1 & \
+	done; wait; grep -h "^trim " build/trim_record_*.log
+
+test: netlists layout build/trim.toml
 	tclsh tests/all.tcl
 
 # every configuration, whole; the open items are printed after the verdicts

@@ -116,3 +116,128 @@ extracted layout.
 Each figure was printed by ``signoff sim signoff/slab.toml BENCH --corner C`` on the
 committed schematics. The offset after trim, the drift with a held code and the area are
 not reported yet, since the trim procedure and the layout are still to come.
+
+Production trim
+---------------
+
+scripts/trim.tcl holds the procedure that the tester runs. It measures the offset at codes 0
+and 63, which give the polarity, and refuses the part as a dead DAC when the two differ by
+less than 10 mV. It then sets the six bits from the MSB down, keeping a bit while the offset
+is still below zero along the polarity, compares the result with its neighbour across zero,
+and keeps the code with the smaller offset. A result at code 0 or 63 is flagged as out of
+range. The code is written to the trim record, read back, compared with what was written and
+measured once more. Any measurement that is missing or not a number fails the trim.
+
+In simulation the procedure runs inside the trim bench (scripts/trim_bench.tcl), which drives
+one ngspice process through a pipe. It trims at 27 C and 1.8 V with the corner's process and
+passives, then holds the code and reports the worst offset at 1.62, 1.8 and 1.98 V
+(offset_supply_mv) and at −40 and 85 C over the same supplies (offset_temp_mv). A run takes
+about 10 minutes, so the bench runs outside CI (``make trim-record``); see the results table
+in README.md.
+
+Layout
+------
+
+slab_opamp, which serves A1, A2 and A3, and slab_gain_net are drawn by Magic scripts
+(layout/slab_opamp.tcl and layout/slab_gain_net.tcl) with the kit's device generators. The
+op-amp script takes its sizes from the schematic's size table (xschem/opamp_sizes.tcl), so
+the two cannot drift apart. Each cell has a configuration of its own (signoff/slab_opamp.toml
+and signoff/slab_gain_net.toml) that checks DRC with the kit's KLayout deck and Magic, LVS
+with netgen, and one figure of the extracted cell. Every bench of the channel simulates the
+two cells from their capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Placement
+   * - slab_opamp
+     - 31,546 µm²
+     - three rows (NMOS, res_high_po, PMOS in an n-well ring); the input pair as a cross-quad
+       ABBA over BAAB with lvt dummies and a substrate ring; the G4 sources and the G5 mirror
+       as ABBA in half stacks, their resistors interleaved; the tails interleaved with the
+       bias stacks; Cc beside the resistor row
+   * - slab_gain_net
+     - 6,236.6 µm² before Cf shrank to 0.4 pF (figure from the last signoff run in README.md)
+     - 42 res_high_po strips in one row, D ABBAABBAABBAABBAABB GG AABBAABBAABBAABBAAB D, so
+       that Rg sits on the centre and both Rf strings share it; a substrate ring; the two Cf at
+       the ends
+
+.. image:: slab_opamp_layout.png
+   :width: 45%
+
+.. image:: slab_gain_net_layout.png
+   :width: 80%
+
+Matched groups and overdrive
+----------------------------
+
+A series stack acts as one long device whose gate-source voltage is that of its source-end
+member, so that member stands for the stack. The table gives VGS − VT of the source-end
+device of each group, the drop on its own degeneration resistor, and the effective overdrive
+Veff = (VGS − VT) + 2 I R, which sets the current mismatch σ(ΔI/I) ≈ 2 σ(ΔVT) / Veff. σ(ΔVT)
+of a pair of stacks follows from the kit's mismatch coefficients (3.36 mV·µm for nfet_01v8,
+5.86 mV·µm for pfet_01v8) and the gate area of one stack. The figures come from
+``make overdrive`` (benches/overdrive.sp on the schematic, A1 for the op-amp groups).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - VGS − VT, tt / ss
+     - Degeneration, tt / ss
+     - Veff at tt
+     - σ(ΔI/I) at tt
+   * - G1 input pairs (lvt, moderate inversion by design)
+     - 20 / −1 mV
+     - none
+     - n/a
+     - n/a
+   * - G4 drain sources, 4 × W 100 L 0.75
+     - 95 / 73 mV
+     - 95 / 79 mV
+     - 285 mV
+     - 0.34 %
+   * - G5 mirror, 4 × W 10 L 0.75
+     - 135 / 81 mV
+     - 167 / 134 mV
+     - 470 mV
+     - 0.37 %
+   * - G6 tails, 7 × W 100 L 0.75
+     - 72 / 33 mV
+     - none
+     - 72 mV
+     - 0.6 %
+   * - G6 bias diode, 7 × W 25 L 0.75
+     - 72 / 33 mV
+     - none
+     - 72 mV
+     - 1.2 %
+   * - G6 bias mirror (lvt), 7 × W 8 L 0.75
+     - 369 / 263 mV
+     - none
+     - 369 mV
+     - 0.7 % (pfet_01v8 coefficient)
+   * - G9 DAC unit, 3 × W 1.2 L 0.75 (one unit)
+     - 231 / 203 mV
+     - none
+     - 231 mV
+     - 3.1 %
+   * - G10 attenuators, 14 × W 2 L 0.75
+     - 215 / 165 mV
+     - none
+     - 215 mV
+     - 1.0 %
+   * - G11 beta pair (lvt)
+     - 33 / 9 mV
+     - none
+     - n/a
+     - n/a
+
+The tails and the bias diodes are the exception to high overdrive. A3's inputs fall to
+0.74 V at ss, −40 C and −FS, which leaves the tail about 0.16 V, so its overdrive is kept low
+and its area large. The tail's mismatch does not enter the offset, and at 0.6 % it is well
+inside the 2 % of the plan. The G9 unit at 3.1 % (one unit against the mean) is just over the
+plan's 3 %; the trim stays monotonic over every mismatch sample that sign-off runs
+(trim_monotonic). The input pairs and the beta pair run in moderate inversion by design.

@@ -7,5 +7,6 @@ a valid modelname".
 
 * The pull-up of the bias start-up was one pfet_01v8 of L 40 µm. The combined models bin
   pfet_01v8 up to L 20.2 µm, so it is now two devices of L 20 µm in series.
-* The output load of slab_opamp was drawn W 320 µm, over the 100 µm limit. It is four
-  devices of W 100 µm in parallel at each level of its stack.
+* The output load of slab_opamp was drawn W 320 µm. It is now four separate stacks of six
+  devices of W 150 µm. An earlier version used one stack with m=4, which shares a single
+  mismatch draw among the four copies, so each parallel device is a separate instance.
