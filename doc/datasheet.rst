@@ -57,9 +57,10 @@ specified here and is not built yet.
 Characteristics
 ---------------
 
-The figures come from the transistor schematic of the channel with estimated wire loads,
-from the runs named in each row. The core is not drawn yet, so no figure comes from an
-extracted layout.
+The figures come from the sign-off run of ``.ci/run`` on commit 2f8e243, with slab_opamp and
+slab_gain_net simulated from their extracted layouts and the other cells from their
+schematics with estimated wire loads, unless a row names another run. The worst sample is
+given for rows judged over the 24 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -67,55 +68,80 @@ extracted layout.
    * - Parameter
      - Condition
      - Limit
-     - Schematic
+     - Extracted core
    * - Gain
      - bridge ±FS, DC, tt / ss / ff
      - 19.7 to 20.3 V/V
-     - 19.870 / 19.889 / 19.813
-   * - Gain, whole channel
-     - supply ramp, clocked 4 pF sampling, ±20 mV, tt
+     - 19.871 / 19.890 / 19.814
+   * - Gain, worst sample
+     - 24 samples at ff, run once outside CI
      - 19.7 to 20.3 V/V
-     - 19.887
+     - 19.722 (sample 19)
+   * - Gain, whole channel
+     - supply ramp, clocked 4 pF sampling, ±20 mV, tt / ss / ff
+     - 19.7 to 20.3 V/V
+     - 19.888 / 19.900 / 19.841
    * - Offset before trim, σ
      - code 100000, 24 mismatch samples, tt
      - 2.0 mV
-     - 0.795 mV
+     - 0.957 mV
+   * - Offset after trim, over supply
+     - code found at 27 C, 1.8 V and held, no mismatch, tt / ss / ff (make trim-record)
+     - 1.0 mV
+     - 0.139 / 0.140 / 0.137 mV
+   * - Offset after trim, over temperature
+     - as above, −40 and 85 C
+     - 2.0 mV
+     - 0.156 / 0.372 / 0.154 mV
    * - Trim step
      - codes 0 to 63, tt / ss / ff
      - 0.25 to 0.4 mV
-     - 0.3215 / 0.3202 / 0.3225 mV
+     - 0.3226 / 0.3227 / 0.3226 mV
    * - Trim range
      - smaller side from code 100000
      - ±7.5 mV
-     - 9.96 / 9.92 / 9.99 mV
+     - 9.99 / 10.00 / 9.99 mV
+   * - Smallest code step
+     - worst of 24 samples a corner
+     - 0 mV
+     - 0.132 mV (ss, sample 24)
    * - CMRR
      - DC, ±100 mV common mode, worst of 24 samples
      - 70 dB
-     - 76.9 dB
+     - 81.2 dB (sample 10)
    * - Bandwidth
      - −3 dB, 10 pF and 4 pF load, ss
      - 200 kHz
-     - 208.7 kHz
+     - 283.3 kHz
    * - Phase margin
-     - worst loop, tt / ss / ff
+     - worst loop (A3), tt / ss / ff
      - 55°
-     - 63.7° / 68.6° / 58.4°
+     - 70.3° / 81.6° / 63.1°
    * - Start-up
      - 1 µs and 100 µs ramps, REF present, worst corner (ss)
      - 20 µs
-     - 0.74 µs
+     - 0.78 µs
    * - Supply power
      - tt, after start-up
      - 1.3 mW
-     - 0.861 mW
+     - 0.865 mW
    * - Input noise
-     - 1 kHz, from .noise, tt
+     - 1 kHz, from .noise, tt / ss / ff
      - 60 nV/√Hz (stretch)
-     - 72.3 nV/√Hz, not met
+     - 72.5 / 67.9 / 76.7 nV/√Hz, not met
+   * - Op-amp open-loop gain under load
+     - loaded as A1 / as A3, ff
+     - 80 dB (project row)
+     - 69.8 / 76.6 dB, not met
+   * - Area
+     - slab_opamp / slab_gain_net
+     -
+     - 34,595 / 6,110.9 µm²
 
-Each figure was printed by ``signoff sim signoff/slab.toml BENCH --corner C`` on the
-committed schematics. The offset after trim, the drift with a held code and the area are
-not reported yet, since the trim procedure and the layout are still to come.
+The offset after trim was simulated without mismatch only, since one run of the trim bench
+takes about 10 minutes. The loaded open-loop gain misses its project row at every corner
+(doc/notes/opamp-loaded-gain.rst). The gain rows hold, but the worst mismatch sample at ff
+(19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the operating ranges are in doc/crossings.rst.
 
 Production trim
 ---------------
@@ -153,13 +179,13 @@ two cells from their capacitance-only extraction.
      - Area
      - Placement
    * - slab_opamp
-     - 31,546 µm²
+     - 34,595 µm²
      - three rows (NMOS, res_high_po, PMOS in an n-well ring); the input pair as a cross-quad
        ABBA over BAAB with lvt dummies and a substrate ring; the G4 sources and the G5 mirror
        as ABBA in half stacks, their resistors interleaved; the tails interleaved with the
        bias stacks; Cc beside the resistor row
    * - slab_gain_net
-     - 6,236.6 µm² before Cf shrank to 0.4 pF (figure from the last signoff run in README.md)
+     - 6,110.9 µm²
      - 42 res_high_po strips in one row, D ABBAABBAABBAABBAABB GG AABBAABBAABBAABBAAB D, so
        that Rg sits on the centre and both Rf strings share it; a substrate ring; the two Cf at
        the ends

@@ -11,94 +11,118 @@ hard macro for pressure and strain sensing and runs from 1.62 to 1.98 V at −40
  INP ──► A1(+) ── OA ─ Rf ─ NA ─ Rg ─ NB ─ Rf ─ OB ── A2(+) ◄── INN
           A1(−) ◄── NA              NB ──► A2(−)
              ▲                             ▲
-   TA, TB ───┘ slab_trim_dac (B0..B5, REF) └─── DA, DB (mid-scale dummy)
+   TA, TB ───┘ slab_trim_dac (B0..B5, REF) └─── DA, DB (mid-scale dummy; EA, EB to A3)
 
  OA ─ R3 ─ NP ─ R4 ─ REF        NP ──► A3(+)
  OB ─ R1 ─ NM ─ R2 ─ OUT        NM ──► A3(−)   A3 ──► OUT = REF + 20 (INP − INN)
 ```
 
 The trim DAC sinks 64 binary-weighted units of about 1 µA from the drains of A1's input
-pair through 32:1 attenuators. Its unit current is VREF/2 across a res_high_po resistor, and
-A1's transconductance follows a beta multiplier whose resistor is the same unit, so the trim
-step is a ratio of like resistors. The design, its groups and its budgets are described in
-doc/datasheet.rst, and the review of the plan is in doc/design_review.rst.
+pair through 32:1 attenuators, and the same mid-scale current from the pair drains of A2 and
+A3. Its unit current is VREF/2 across a res_high_po resistor, and A1's transconductance
+follows a beta multiplier whose resistor is the same unit, so the trim step is a ratio of
+like resistors. The op-amp (slab_opamp, which serves all three) and the gain network
+(slab_gain_net) are drawn in Magic and every bench simulates them as extracted. The design,
+its groups and its budgets are described in doc/datasheet.rst, and the review of the plan
+and of the first cut is in doc/design_review.rst.
 
 ## Results
 
-All figures below come from the transistor schematics with estimated wire loads (no
-layout is drawn yet). Each was printed by `signoff sim signoff/slab.toml BENCH --corner C`
-on the tree as committed; the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and
-capacitors high) and ff (85 C, 1.98 V, low). The whole `signoff run`, with the mismatch
-samples, is what CI judges.
+The figures below come from the sign-off run of `.ci/run` on a fresh clone of commit
+2f8e243 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
+names another run. In every such run slab_opamp and slab_gain_net are simulated from their
+capacitance-only extraction and the other cells from their schematics with estimated wire
+loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V), ss (−40 C,
+1.62 V, resistors and capacitors high) and ff (85 C, 1.98 V, low).
 
-| Row | Bench | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| chain_typical, chain | chain | 19.7 to 20.3 V/V | 19.887 | 19.899 | 19.840 |
-| gain | gain | 19.7 to 20.3 V/V | 19.870 | 19.889 | 19.813 |
-| offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.795 | | |
-| cmrr (worst sample) | cmrr, 24 samples | ≥ 70 dB | 76.9 | | |
-| trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3215 | 0.3202 | 0.3225 |
-| trim_range | trim_sweep | ≥ 7.5 mV | 9.960 | 9.915 | 9.990 |
-| trim_monotonic, smallest step (nominal) | trim_sweep | ≥ 0 mV | 0.3204 | 0.3186 | 0.3214 |
-| trim_monotonic, worst of 24 samples a corner | trim_sweep | ≥ 0 mV | | 0.121 (sample 4) | |
-| bandwidth | bw | ≥ 200 kHz | | 208.7 | |
-| pm_a1, pm_a2 | stab | ≥ 55° | 89.3 | 93.4 | 84.5 |
-| pm_a3 | stab | ≥ 55° | 63.7 | 71.5 | 58.4 |
-| pm_tref | stab | ≥ 55° | 70.5 | 68.6 | 72.4 |
-| bias_start | bias_start | ≤ 20 µs | 0.29 | 0.74 | 0.10 |
-| ref_late_us (recorded) | bias_start | | 0.071 | 0.091 | 0.071 |
-| bias_live | bias_start | 1 | 1 | 1 | 1 |
-| power | power | ≤ 1.3 mW | 0.861 | | |
-| noise (stretch) | noise | ≤ 60 nV/√Hz | 72.3 | 67.5 | 76.6 |
-| headroom | headroom | ≥ 50 mV | 100.1 | 79.7 | 66.8 |
-| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.7 |
-| opamp_gain | opamp_ol | ≥ 85 dB | 87.36 | 87.85 | 85.31 |
+| Row | Bench | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|---|
+| chain_typical, chain | chain | 19.7 to 20.3 V/V | 19.888 | 19.900 | 19.841 | extracted |
+| gain | gain | 19.7 to 20.3 V/V | 19.871 | 19.890 | 19.814 | extracted |
+| gain, worst of 24 samples at ff (run once outside CI) | gain | 19.7 to 20.3 V/V | | | 19.722 (sample 19) | extracted |
+| offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.957 | | | extracted |
+| cmrr, worst sample | cmrr, 24 samples | ≥ 70 dB | 81.2 (sample 10) | | | extracted |
+| trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3226 | 0.3227 | 0.3226 | extracted |
+| trim_range | trim_sweep | ≥ 7.5 mV | 9.994 | 10.001 | 9.992 | extracted |
+| trim_monotonic, worst of 24 samples | trim_sweep | ≥ 0 mV | 0.164 (sample 24) | 0.132 (sample 24) | 0.182 (sample 24) | extracted |
+| bandwidth | bw | ≥ 200 kHz | | 283.3 | | extracted |
+| pm_a1, pm_a2 | stab | ≥ 55° | 92.0 | 97.3 | 85.6 | extracted |
+| pm_a3 | stab | ≥ 55° | 70.3 | 81.6 | 63.1 | extracted |
+| pm_tref | stab | ≥ 55° | 70.5 | 68.6 | 72.4 | extracted |
+| bias_start | bias_start | ≤ 20 µs | 0.29 | 0.78 | 0.10 | extracted |
+| bias_live | bias_start | 1 | 1 | 1 | 1 | extracted |
+| power | power | ≤ 1.3 mW | 0.865 | | | extracted |
+| noise (stretch) | noise | ≤ 60 nV/√Hz | 72.5 | 67.9 | 76.7 | extracted |
+| headroom | headroom | ≥ 50 mV | 100.1 | 79.7 | 66.7 | extracted |
+| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.1 | extracted |
+| opamp_gain | opamp_ol | ≥ 85 dB | 87.34 | 87.81 | 85.31 | slab_opamp.toml, extracted op-amp alone |
+| opamp_gain_loaded (as A1) | opamp_loaded | ≥ 80 dB | 73.39 | 75.47 | 69.79 | extracted, not met |
+| opamp_gain_loaded_a3 | opamp_loaded | ≥ 80 dB | 79.84 | 81.44 | 76.65 | extracted, not met |
+| gain_net (network alone) | gain_net_alone | 19.7 to 20.3 V/V | 20.0 | 20.0 | 20.0 | slab_gain_net.toml, extracted |
+| offset_trimmed_supply | trim, no mismatch (make trim-record) | ≤ 1.0 mV | 0.139 | 0.140 | 0.137 | extracted, outside CI |
+| offset_trimmed_temp | trim, no mismatch (make trim-record) | ≤ 2.0 mV | 0.156 | 0.372 | 0.154 | extracted, outside CI |
 
-The offset after the production trim, the model and the trim register are not built yet;
-their rows stand in signoff/pending with the cells and faults still to come. The noise
-stretch row is not met: 72 nV/√Hz at tt against 60. The thinnest margins are the
-bandwidth at ss (4 %), pm_a3 at ff (3.4°) and the op-amp's open-loop gain at ff (0.3 dB).
-The headroom bench was also run at ff, 85 C, 1.62 V, the crossing with the highest
-currents, where A3's output load has the smallest margin; that run is the row
-headroom_ff_low.
+| Drawn cell | Area | DRC | LVS |
+|---|---|---|---|
+| slab_opamp | 34,595 µm² | no violation (KLayout deck and Magic) | 109 devices and 8 ports match |
+| slab_gain_net | 6,110.9 µm² | no violation (KLayout deck and Magic) | 44 devices and 5 ports match |
+
+The offset after the production trim is the main figure. The trim bench finds code 32 at
+each corner without mismatch and holds the offset under 0.14 mV over supply and 0.37 mV over
+temperature. It takes about 10 minutes a run, so its 75 runs with mismatch do not fit in CI;
+the rows offset_trimmed_supply and offset_trimmed_temp stay in signoff/pending with these
+figures, and the 24 mismatch samples at each corner were not run. The loaded open-loop gain
+misses 80 dB at every corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is
+not met. The model, the trim register with its flow and the macro top are not built yet.
+Every open item is in signoff/pending, which CI prints.
+
+The two planted faults are caught in that run: a Miller capacitor of a quarter of its area
+fails pm_a3 (10.7° at ff in one stab run of a patched copy), and a gain unit shorted by a
+misplaced dummy tie fails LVS of slab_gain_net. The five crossings of the operating ranges (ss and ff at both temperature
+ends with the passives against the transistors, ff hot at 1.62 V) were run once outside CI;
+their table is in doc/crossings.rst, and every row that the corners meet is met there.
 
 ## Run time
 
-One ngspice start with the kit's models and the channel netlist takes 5.2 s, and one
-operating point of the channel 17 s, since it always needs gmin stepping (3,537 Newton
-iterations; measured with `ngspice -b` and `rusage all` on the offset deck at tt). The trim
-sweep therefore steps its 64 codes in one transient of 3.5 minutes instead of 64 operating
-points. The whole of `.ci/run`, on a fresh clone of this tree with an empty HOME and 8
-cores, took 48 minutes (2,884 s): 43 minutes for the spec rows, three quarters of their CPU
-time in the 75 trim sweeps, and 5 minutes for the planted fault. The worst sample of
-trim_monotonic above comes from that run; it ended in `SIGNOFF OPEN`, with every failing
-item on the pending list.
+One operating point of the channel needs 3,000 to 3,500 Newton iterations through gmin
+stepping, and the points of a dc sweep fall back to it too (doc/notes/trim-sweep-time.rst).
+The trim sweep therefore steps its 64 codes in one transient, 4 µs a code, in 57 s at tt on
+one thread. The whole of `.ci/run`, on a fresh clone of commit 2f8e243 with an empty HOME
+and 8 cores, took 38 minutes (2,279 s) and 3.44 CPU-hours (12,190 s user and 192 s system).
+`make test` is 11 minutes of it, nearly all in one real trim run at tt. On a 2-core machine
+the estimate is about 110 minutes, close to CI's limit.
 
 ## Set-up and use
 
-The machine needs ngspice, xschem, the sky130A PDK under `PDK_ROOT` (default /opt/pdk),
-Tcl with tcllib, and `signoff`, the project's sign-off command. `signoff` is a tool the
-project needs and does not contain. Only its last line, `SIGNOFF PASS`, is a sign-off;
-`SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+The machine needs ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`
+(default /opt/pdk), Tcl with tcllib, and `signoff`, the project's sign-off command.
+`signoff` is a tool the project needs and does not contain. Only its last line, `SIGNOFF
+PASS`, is a sign-off; `SIGNOFF OPEN` means that every failing item is on the list in
+signoff/pending.
 
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make channel   # netlists from xschem, then the whole channel at tt: gain and offset
-make test      # the project's own measurement tests (tcltest)
+make channel   # netlists, the drawn core, then the whole channel at tt: gain and offset
+make test      # the project's own tests (tcltest), one real trim run at tt among them
 ```
 
 `make signoff` runs `signoff run` on every configuration in signoff/ and prints
 signoff/pending. `.ci/run` installs what is missing, runs `make test` and then
-`make signoff`.
+`make signoff`. Records that are too long for CI are make targets: `make trim-record` (the
+production trim at tt, ss and ff), `make crossings` (short benches at the crossings) and
+`make overdrive` (VGS − VT of each matched group). `make pictures` redraws the layout
+pictures in doc/.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (slab_bias, slab_opamp, slab_gain_net, slab_diff_net, slab_trim_dac), typed out by the Tcl scripts beside them (bias.tcl, opamp.tcl, networks.tcl, trim_dac.tcl, sharing schematic.tcl); edit a script and run it, never the schematic |
+| xschem/ | leaf cells (slab_bias, slab_opamp, slab_gain_net, slab_diff_net, slab_trim_dac), typed out by the Tcl scripts beside them (bias.tcl, opamp.tcl with opamp_sizes.tcl, networks.tcl, trim_dac.tcl, sharing schematic.tcl); edit a script and run it, never the schematic |
+| layout/ | Magic scripts of the drawn core (slab_opamp.tcl, slab_gain_net.tcl) and the picture script |
 | spice/ | hand-written upper levels, slab_diffamp and slab_channel |
 | benches/ | ngspice decks, one for each bench, and their measurement includes |
-| signoff/ | slab.toml, the locked limits and the pending list |
-| tests/ | tcltest suites of the measurements, with their cases |
-| doc/ | datasheet, review table, and in doc/notes a note on each design failure met so far |
+| scripts/ | the production trim procedure and its bench, the crossings runner |
+| signoff/ | slab.toml, the drawn cells' configurations, the locked limits and the pending list |
+| tests/ | tcltest suites of the measurements and the trim, with their cases and the planted faults |
+| doc/ | datasheet, review table, crossings, layout pictures, and in doc/notes a note on each design failure met so far |
