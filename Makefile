@@ -66,19 +66,14 @@ overdrive: netlists
 	signoff sim build/overdrive/slab.toml overdrive --corner tt --schematic --out build/overdrive/tt
 	signoff sim build/overdrive/slab.toml overdrive --corner ss --schematic --out build/overdrive/ss
 
-# The production trim bench takes about 10 minutes a run, so its 75 runs would not fit in
-# CI; it runs from a copy of the configuration with the bench added, once a corner here and
-# once at tt in the tests
-build/trim.toml: signoff/slab.toml
-	@mkdir -p build
-	{ cat signoff/slab.toml; printf '\n[[bench]]\nname = "trim"\ncommand = "tclsh scripts/trim_bench.tcl"\ncell = ["sky130_fd_sc_hd__inv_1", "slab_bias", "slab_opamp", "slab_gain_net", "slab_diff_net", "slab_trim_dac"]\nminutes = 30\n'; } > $@
-
-trim-record: netlists layout build/trim.toml
+# Trim at each corner without mismatch, a record for the datasheet; CI runs the same bench
+# over every sample in signoff/slab.toml
+trim-record: netlists layout
 	for corner in tt ss ff; do \
-	  signoff sim build/trim.toml trim --corner $$corner --samples 0 --out build/trim_record/$$corner > build/trim_record_$$corner.log 2>&1 & \
+	  signoff sim signoff/slab.toml trim --corner $$corner --samples 0 --out build/trim_record/$$corner > build/trim_record_$$corner.log 2>&1 & \
 	done; wait; grep -h "^trim " build/trim_record_*.log
 
-test: netlists layout build/trim.toml
+test: netlists layout
 	tclsh tests/all.tcl
 
 # every configuration, whole; the open items are printed after the verdicts

@@ -32,9 +32,10 @@ let t_start = 1.9e-6
 let fast[0] = line_t
 let fast[1] = line_live
 
+* the slow ramp's settling is read to 0.1 us, against a limit of 20 us
 alterparam ramp = 100e-6
 reset
-tran 20n 161u uic
+tran 100n 161u uic
 let t_start = 91e-6
 .include measure/bias_lines.inc
 let start_us = 1e6*((line_t gt fast[0])*line_t + (line_t le fast[0])*fast[0])

@@ -13,6 +13,7 @@ vsign bn inn dc 0 ac 0.5 180
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 ac dec 20 100 100meg
 let resp = v(out)/(v(inp) - v(inn))
 .include measure/f3db.inc

@@ -14,6 +14,7 @@ vsign bn inn pwl(0 {-vd/2} 55u {-vd/2} 55.1u {vd/2})
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 save v(samp) v(inp) v(inn) v(ref) v(out)
 tran 20n 90u
 meas tran held_neg find v(samp) at=54u

@@ -13,6 +13,7 @@ vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 * results live in the const plot, which every later op can see: output and input common
 * mode at the low common mode, common-mode gain, output and input difference at -FS/2
 let vexc0 = @vexc[dc]

@@ -13,6 +13,7 @@ vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 * full scale is 25 mV at 1.8 V, ratiometric
 let xfs = 0.025/1.8
 let points = vector(5)

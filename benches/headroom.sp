@@ -19,14 +19,20 @@ xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 listing e > expanded.txt
 alterparam xb = -0.0138889
 reset
+* reset drops the operating-point method, so it is set again
+.include op_transient.inc
 op
 show m : vds vdsat id > headroom_neg.txt
 alterparam xb = 0
 reset
+* reset drops the operating-point method, so it is set again
+.include op_transient.inc
 op
 show m : vds vdsat id > headroom_zero.txt
 alterparam xb = 0.0138889
 reset
+* reset drops the operating-point method, so it is set again
+.include op_transient.inc
 op
 show m : vds vdsat id > headroom_pos.txt
 .endc

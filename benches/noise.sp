@@ -11,6 +11,7 @@ vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 * one point at 1 kHz, since meas does not read noise plots
 noise v(out,ref) vsigp lin 1 1k 1k
 setplot noise1

@@ -13,6 +13,7 @@ vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 op
 let vos_mv = 1000*((v(out) - v(ref))/20 - (v(inp) - v(inn)))
 print vos_mv

@@ -15,6 +15,7 @@ xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 * (RD for the G4 sources, RM for the G5 mirror), taken at A1. Device names are the
 * schematic's, so the bench runs with --schematic as a record, not as a row
 .control
+.include op_transient.inc
 op
 let g1_pair_a1_mv = 1000*(abs(@m.xch.xcore.xa1.xma_1.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xch.xcore.xa1.xma_1.msky130_fd_pr__nfet_01v8_lvt[vth]))
 let g1_pair_a1_ua = 1e6*abs(@m.xch.xcore.xa1.xma_1.msky130_fd_pr__nfet_01v8_lvt[id])

@@ -13,6 +13,7 @@ vsign bn inn 0
 xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
+.include op_transient.inc
 save v(sup) i(vsup)
 tran 20n 60u
 let supply_power = -v(sup)*i(vsup)

@@ -24,6 +24,7 @@ vp4 tro trf dc 0 ac 0
 ip4 0 trf dc 0 ac 0
 
 .control
+.include op_transient.inc
 * A1 alone: ac1, ac2
 alter @vp1[acmag] = 1
 ac dec 20 100 1g

@@ -1,9 +1,9 @@
 # Trim bench of the whole channel, trimmed at 27 C and 1.8 V and held over supply and temperature
 
 # One ngspice process is driven through a pipe. Its first analysis is a dc sweep of a dummy
-# source that is paused after every point, so that each measurement is one more point and
-# could start from the last solution; the channel's points still fall back to the full
-# convergence ladder, which makes a run take about 10 minutes.
+# source that is paused after every point, so that each measurement is one more point. The
+# channel's points do not continue from the last solution, so each one is settled by the
+# transient operating point of benches/op_transient.inc, as in the other channel benches.
 
 source [file join [file dirname [info script]] trim.tcl]
 
@@ -13,6 +13,11 @@ namespace eval ::trim_bench {
     variable log {}
     variable points 0
     variable offset_expr {1000*((v(out) - v(ref))/20 - (v(bp) - v(bn)))}
+    # Every point after the first starts from the last settled point (the code, supply or
+    # temperature moved), where a 5 us transient comes within 5 uV input-referred of a 30 us
+    # one even after a full-scale code change (doc/notes/operating-point.rst); the first
+    # point starts from rest and takes the full 20 us of benches/op_transient.inc
+    variable search_op "optran 0 0 0 100n 5u 0"
 }
 
 proc ::trim_bench::environment {name} {
@@ -107,6 +112,22 @@ proc ::trim_bench::column {lines count} {
     return $values
 }
 
+# The operating-point commands of benches/op_transient.inc, its lines that are not comments
+proc ::trim_bench::op_method {root} {
+    set file [open [file join $root benches op_transient.inc]]
+    set commands {}
+    foreach line [split [read $file] \n] {
+        if {[string trim $line] ne "" && ![string match {\**} [string trim $line]]} {
+            lappend commands [string trim $line]
+        }
+    }
+    close $file
+    if {![llength $commands]} {
+        error "trim bench: benches/op_transient.inc holds no command"
+    }
+    return $commands
+}
+
 proc ::trim_bench::start {dir deck} {
     variable ngspice
     variable log
@@ -187,7 +208,13 @@ proc ::trim_bench::point {alters} {
 }
 
 proc ::trim_bench::offset_at {code} {
-    point [list vcode $code]
+    variable points
+    variable search_op
+    set offset [point [list vcode $code]]
+    if {$points == 1} {
+        talk [list $search_op]
+    }
+    return $offset
 }
 
 # Held code at -40 and 85 C, supplies 1.62, 1.8 and 1.98 V
@@ -225,6 +252,7 @@ proc ::trim_bench::main {} {
 
     # code 32, the untrimmed offset, is always the search's first trial
     start $dir $deck
+    talk [op_method $root]
     set result [::trim::run ::trim_bench::offset_at [file join $dir trim_record.txt]]
     set code [dict get $result code]
     set untrimmed [dict get $result measured 32]

@@ -150,6 +150,18 @@ test bench-hold-garbled {a garbled held point fails} -body {
     ::trim_bench::column [lines_of trim_bench_hold_garbled] 6
 } -returnCodes error -match glob -result {*garbled row*}
 
+test bench-op-method {the operating-point command is read from benches/op_transient.inc} -body {
+    ::trim_bench::op_method $root
+} -result {{optran 0 0 0 100n 20u 0}}
+
+test bench-op-method-comments {an op_transient.inc of comments only fails} -body {
+    ::trim_bench::op_method [file join $root tests cases op_transient_comments]
+} -returnCodes error -match glob -result {*holds no command*}
+
+test bench-op-method-missing {a missing op_transient.inc fails} -body {
+    ::trim_bench::op_method [file join $root tests cases no_such_root]
+} -returnCodes error -match glob -result {*no such file*}
+
 test bench-failed {an ngspice error voids the point even with a value printed} -body {
     ::trim_bench::check_output [lines_of trim_bench_failed]
 } -returnCodes error -match glob -result {*ngspice reported "Error: Transient op failed*}
@@ -158,7 +170,7 @@ test bench-failed {an ngspice error voids the point even with a value printed} -
 # the untrimmed offset at code 32 with the run's own slope crosses zero
 test bench-sim-tt {a 2.0 mV input offset at tt is trimmed to the code the step predicts} -body {
     set out [file join $root build tests trim_sim]
-    set output [exec env SLAB_TRIM_INPUT_MV=2.0 signoff sim [file join $root build trim.toml] trim \
+    set output [exec env SLAB_TRIM_INPUT_MV=2.0 signoff sim [file join $root signoff slab.toml] trim \
         --corner tt --samples 0 --out $out 2>@1]
     set figures {}
     foreach {-> name value} [regexp -all -inline {([a-z_0-9]+)=([-+0-9.eE]+)} $output] {

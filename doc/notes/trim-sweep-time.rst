@@ -20,11 +20,35 @@ and the smallest step moves by 2.5 µV (0.3179 against 0.3204 mV) while the mean
 0.1 µV. A 400 ns step is too coarse (smallest step 0.150 mV), and 3 µs a code with
 a 200 ns step leaves 197 µV of settling.
 
-The production trim bench has the same problem. It drives one ngspice process through a pipe
-and pauses a dc sweep after every point, so that each measurement could continue from the
-last solution, but every point still went through gmin stepping, source stepping and a
-transient operating point: 105,077 Newton iterations and about 10 minutes for one run at tt.
-A nodeset on every node converged one operating point in 7 iterations, yet took 4 s, since
-ngspice walks every node for every nodeset in its first Newton phases, and nodesets taken at
-code 32 failed at codes 63, 16, 24 and 20. A nested sweep of supply and temperature restarts
-from scratch at each temperature, not once in all.
+The production trim bench had the same problem. It drives one ngspice process through a pipe
+and pauses a dc sweep after every point, and every point went through gmin stepping, source
+stepping and a transient operating point: 105,077 Newton iterations and about 10 minutes for
+one run at tt. A nodeset on every node converged one operating point in 7 iterations, yet took
+4 s, and nodesets taken at code 32 failed at codes 63, 16, 24 and 20.
+
+The cause is that a point reached by gmin or source stepping does not continue to the next
+one at all, while the same point reached by plain Newton iteration does
+(doc/notes/operating-point.rst). The benches now take their operating points from a
+transient from rest (benches/op_transient.inc). Three recorded attempts on the trim bench at
+tt, its command alone on one thread:
+
+1. every point by a 20 us transient: 100 s (signoff sim, 34 transient operating points);
+2. the first point 20 us, every later one 10 us from the last settled point: 61 s;
+3. the first point 20 us, every later one 5 us: 38 to 45 s over
+   three runs with the same 5,174 iterations (32.7 to 39.1 s of analysis), against the 40 s
+   budget.
+
+The figures of the three agree to 2 uV (offset_supply_mv 0.13914, 0.13912 and 0.13904 mV at
+tt). The old ladder had given 0.372 mV for offset_temp_mv at ss, from one point (85 C, 1.62 V)
+that disagreed with its neighbours at 1.8 and 1.98 V by 0.22 mV; the transient operating
+point gives -0.1525 mV there, in line with them (-0.1536 and -0.1558 mV).
+
+The trim sweep's transient did not get faster: it takes about 8,000 Newton iterations over
+1,200 time points whatever the step (125 ns, 170 ns or 250 ns), and 500 ns takes 12,000 and
+reads the smallest step as 0.160 mV. Gear integration, gmin, rshunt, vntol and abstol did not
+change this; device bypass (``bypass=1``) cut the time by a third but moved the smallest step
+from 0.3127 to 0.2725 mV, so it was not kept. Its first operating point now takes 7 s instead
+of about 40 s, and a run at tt 76 s under signoff sim. Since a 125 ns step costs no more
+(8,692 iterations against 8,047 at 250 ns) and reads the smallest step as 0.3212 mV, close to
+the 0.3215 mV of a Gear run and of a run with pulse-driven code bits, where 250 ns reads
+0.3127 mV, the deck now uses 125 ns.

@@ -1,0 +1,3 @@
+* only comments here, no command
+*optran 0 0 0 100n 20u 0
+
