@@ -23,6 +23,8 @@ xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 
 .control
 .include op_transient.inc
+* the staircase starts at code 0, from rest: 20 us (op_transient.inc)
+optran 0 0 0 100n 20u 0
 save v(out) v(ref) v(inp) v(inn)
 tran 125n 256u
 let vosall = 1000*((v(out) - v(ref))/20 - (v(inp) - v(inn)))

@@ -15,8 +15,9 @@ namespace eval ::trim_bench {
     variable offset_expr {1000*((v(out) - v(ref))/20 - (v(bp) - v(bn)))}
     # Every point after the first starts from the last settled point (the code, supply or
     # temperature moved), where a 5 us transient comes within 5 uV input-referred of a 30 us
-    # one even after a full-scale code change (doc/notes/operating-point.rst); the first
-    # point starts from rest and takes the full 20 us of benches/op_transient.inc
+    # one even after a full-scale code change (doc/notes/operating-point.rst). The first
+    # point starts from rest with the 10 us of benches/op_transient.inc; it is code 0, which
+    # gives only the polarity and the span, where tens of uV do not matter
     variable search_op "optran 0 0 0 100n 5u 0"
 }
 

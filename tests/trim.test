@@ -152,7 +152,7 @@ test bench-hold-garbled {a garbled held point fails} -body {
 
 test bench-op-method {the operating-point command is read from benches/op_transient.inc} -body {
     ::trim_bench::op_method $root
-} -result {{optran 0 0 0 100n 20u 0}}
+} -result {{optran 0 0 0 100n 10u 0}}
 
 test bench-op-method-comments {an op_transient.inc of comments only fails} -body {
     ::trim_bench::op_method [file join $root tests cases op_transient_comments]

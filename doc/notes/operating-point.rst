@@ -43,24 +43,31 @@ every point did.
 Fix
 ---
 
-benches/op_transient.inc sets ngspice's transient operating point (``optran 0 0 0 100n 20u
-0``): no Newton iteration from zero, no gmin or source stepping, a 20 us transient from rest
-with the sources at full value. Every channel bench includes it first in its control
-section, and the trim bench sends the same command. One operating point of the channel at
-tt then takes about 1,000 iterations and 7.7 s instead of 9,198 and 46 s, and one
-sweep point that starts from the last one about 300 to 500.
+benches/op_transient.inc sets ngspice's transient operating point (``optran 0 0 0 100n 10u
+0``): no Newton iteration from zero, no gmin or source stepping, a 10 us transient from rest
+with the sources at full value, then its end point. Every channel bench includes it first in
+its control section (headroom again after each ``reset``, which drops it), and the trim bench
+sends the same command. One operating point of the channel at tt then takes about 600 to
+1,000 iterations and 4 to 8 s instead of 9,198 and 46 s, and a sweep point that starts from
+the last one 170 to 500.
 
-Accuracy, from runs at tt and ss without mismatch:
+Accuracy, from runs at tt and ss without mismatch, input-referred:
 
-- At code 32 the end point agrees with the stepped solution to 0.02 uV at the output; 20 us
-  and 40 us runs agree to 0.2 uV input-referred at tt and 0.1 uV at ss.
-- At code 63 the end point still moves: 9.8465 mV after 20 us, 9.8518 mV after 40 us and
-  9.8540 mV from the stepped solution, input-referred, at tt; a 10 us run is 70 uV off.
-  Offsets at the end codes therefore carry up to about 10 uV of settling error, 3 % of a trim
-  step. The search compares offsets a step apart and the trimmed offset lies near code 32,
-  so this does not move a trim decision by more than that.
-- A CMRR run at tt sample 1 gives 97.610 dB against 97.652 dB with the ladder.
+- At code 32, where every bench but the trim sweep and the trim runs, a 10 us start from rest
+  agrees with 30 and 40 us runs to 0.23 uV at tt and 0.17 uV at ss, and a 20 us run with the
+  stepped solution to 0.02 uV at the output at tt.
+- At the end codes a start from rest settles more slowly: at code 63, 9.9230 mV after 10 us,
+  9.8465 mV after 20 us, 9.8518 mV after 40 us and 9.8540 mV from the stepped solution, at tt.
+  The trim sweep, which starts at code 0, therefore starts with 20 us. The trim bench's first
+  point is code 0, which gives only the polarity and the span; its slope came out 0.32208
+  against 0.32233 mV with a 20 us first point, and the other figures agreed to 0.01 uV.
+- From the last settled point, 5 us comes within 0.4 uV of a 30 us run after a one-bit to
+  half-scale code change and within 5 uV after a full-scale one (code 0 to 32); 10 us within
+  2.3 uV. The trim bench takes 5 us there: its trimmed offset sits near code 32, a step from
+  any code it compares, so 5 uV, 1.5 % of a trim step, moves no decision by more than that.
+- A CMRR run at tt sample 1 gives 97.610 dB against 97.652 dB with the ladder, with 20 us.
 
 A 1 F capacitor, which opamp_ol and opamp_loaded use to close the DC loop, can't settle in
 a transient from rest, so those two decks keep the ladder; the op-amp alone needs about
-1,000 iterations there.
+1,000 iterations there. bias_start starts its transients from zero with ``uic`` and needs no
+operating point.

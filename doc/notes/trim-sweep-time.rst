@@ -30,13 +30,17 @@ The cause is that a point reached by gmin or source stepping does not continue t
 one at all, while the same point reached by plain Newton iteration does
 (doc/notes/operating-point.rst). The benches now take their operating points from a
 transient from rest (benches/op_transient.inc). Three recorded attempts on the trim bench at
-tt, its command alone on one thread:
+tt, one thread, timed under ``signoff sim`` (which adds about 5 s of netlist preparation) and,
+for the last, as the command alone:
 
-1. every point by a 20 us transient: 100 s (signoff sim, 34 transient operating points);
+1. every point by a 20 us transient: 100 s (34 transient operating points);
 2. the first point 20 us, every later one 10 us from the last settled point: 61 s;
-3. the first point 20 us, every later one 5 us: 38 to 45 s over
-   three runs with the same 5,174 iterations (32.7 to 39.1 s of analysis), against the 40 s
-   budget.
+3. the first point 20 us, every later one 5 us: 46 s under signoff sim, and 38 to 45 s for
+   the command alone over three runs with the same 5,174 iterations (32.7 to 39.1 s of
+   analysis), against the 40 s budget.
+
+The bench as committed starts its first point with 10 us instead (5,029 iterations; the
+command alone took 46 s once). Identical runs on this machine vary by up to 15 % in time.
 
 The figures of the three agree to 2 uV (offset_supply_mv 0.13914, 0.13912 and 0.13904 mV at
 tt). The old ladder had given 0.372 mV for offset_temp_mv at ss, from one point (85 C, 1.62 V)
