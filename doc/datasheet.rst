@@ -57,7 +57,7 @@ specified here and is not built yet.
 Characteristics
 ---------------
 
-The figures come from the sign-off run of ``.ci/run`` on commit 2f8e243, with slab_opamp and
+The figures come from the sign-off run of ``.ci/run`` on commit c3eb3b7, with slab_opamp and
 slab_gain_net simulated from their extracted layouts and the other cells from their
 schematics with estimated wire loads, unless a row names another run. The worst sample is
 given for rows judged over the 24 mismatch samples.
@@ -72,7 +72,7 @@ given for rows judged over the 24 mismatch samples.
    * - Gain
      - bridge ±FS, DC, tt / ss / ff
      - 19.7 to 20.3 V/V
-     - 19.871 / 19.890 / 19.814
+     - 19.874 / 19.890 / 19.824
    * - Gain, worst sample
      - 24 samples at ff, run once outside CI
      - 19.7 to 20.3 V/V
@@ -86,13 +86,17 @@ given for rows judged over the 24 mismatch samples.
      - 2.0 mV
      - 0.957 mV
    * - Offset after trim, over supply
-     - code found at 27 C, 1.8 V and held, no mismatch, tt / ss / ff (make trim-record)
+     - code found at 27 C, 1.8 V and held, 1.62 to 1.98 V; worst of 24 samples, tt / ss / ff
      - 1.0 mV
-     - 0.139 / 0.140 / 0.137 mV
+     - 0.167 / 0.167 / 0.169 mV (sample 4)
    * - Offset after trim, over temperature
-     - as above, −40 and 85 C
-     - 2.0 mV
-     - 0.156 / 0.372 / 0.154 mV
+     - as above, −40 and 85 C; worst of 24 samples, tt / ss / ff
+     - 2.0 mV (1.0 mV stretch)
+     - 0.220 (sample 19) / 0.571 (sample 19) / 0.186 mV (sample 4)
+   * - Offset after trim, no mismatch
+     - over supply / over temperature, tt / ss / ff (make trim-record)
+     - 1.0 / 2.0 mV
+     - 0.139 / 0.140 / 0.137 mV; 0.155 / 0.156 / 0.153 mV
    * - Trim step
      - codes 0 to 63, tt / ss / ff
      - 0.25 to 0.4 mV
@@ -104,7 +108,7 @@ given for rows judged over the 24 mismatch samples.
    * - Smallest code step
      - worst of 24 samples a corner
      - 0 mV
-     - 0.132 mV (ss, sample 24)
+     - 0.130 mV (ss, sample 24)
    * - CMRR
      - DC, ±100 mV common mode, worst of 24 samples
      - 70 dB
@@ -138,8 +142,8 @@ given for rows judged over the 24 mismatch samples.
      -
      - 34,595 / 6,110.9 µm²
 
-The offset after trim was simulated without mismatch only, since one run of the trim bench
-takes about 10 minutes. The loaded open-loop gain misses its project row at every corner
+The trim procedure ran on all 72 mismatch samples and found codes 26 to 37, none at the end
+of the range. The loaded open-loop gain misses its project row at every corner
 (doc/notes/opamp-loaded-gain.rst). The gain rows hold, but the worst mismatch sample at ff
 (19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the operating ranges are in doc/crossings.rst.
 
@@ -157,9 +161,10 @@ measured once more. Any measurement that is missing or not a number fails the tr
 In simulation the procedure runs inside the trim bench (scripts/trim_bench.tcl), which drives
 one ngspice process through a pipe. It trims at 27 C and 1.8 V with the corner's process and
 passives, then holds the code and reports the worst offset at 1.62, 1.8 and 1.98 V
-(offset_supply_mv) and at −40 and 85 C over the same supplies (offset_temp_mv). A run takes
-about 10 minutes, so the bench runs outside CI (``make trim-record``); see the results table
-in README.md.
+(offset_supply_mv) and at −40 and 85 C over the same supplies (offset_temp_mv). Sign-off runs
+it at every corner and mismatch sample, 38 to 46 s a run at tt; ``make trim-record`` runs it
+at each corner without mismatch. Its offsets come from transient operating points, which
+settle to within 5 µV of longer runs (doc/notes/operating-point.rst).
 
 Layout
 ------

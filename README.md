@@ -29,7 +29,7 @@ and of the first cut is in doc/design_review.rst.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of commit
-2f8e243 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
+c3eb3b7 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
 names another run. In every such run slab_opamp and slab_gain_net are simulated from their
 capacitance-only extraction and the other cells from their schematics with estimated wire
 loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V), ss (−40 C,
@@ -38,15 +38,15 @@ loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V)
 | Row | Bench | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|---|
 | chain_typical, chain | chain | 19.7 to 20.3 V/V | 19.888 | 19.900 | 19.841 | extracted |
-| gain | gain | 19.7 to 20.3 V/V | 19.871 | 19.890 | 19.814 | extracted |
-| gain, worst of 24 samples at ff (run once outside CI) | gain | 19.7 to 20.3 V/V | | | 19.722 (sample 19) | extracted |
+| gain | gain | 19.7 to 20.3 V/V | 19.874 | 19.890 | 19.824 | extracted |
+| gain, worst of 24 samples at ff (run once outside CI, commit 5f4c46d) | gain | 19.7 to 20.3 V/V | | | 19.722 (sample 19) | extracted |
 | offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.957 | | | extracted |
 | cmrr, worst sample | cmrr, 24 samples | ≥ 70 dB | 81.2 (sample 10) | | | extracted |
 | trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3226 | 0.3227 | 0.3226 | extracted |
-| trim_range | trim_sweep | ≥ 7.5 mV | 9.994 | 10.001 | 9.992 | extracted |
-| trim_monotonic, worst of 24 samples | trim_sweep | ≥ 0 mV | 0.164 (sample 24) | 0.132 (sample 24) | 0.182 (sample 24) | extracted |
+| trim_range | trim_sweep | ≥ 7.5 mV | 9.994 | 9.995 | 9.992 | extracted |
+| trim_monotonic, worst of 24 samples | trim_sweep | ≥ 0 mV | 0.161 (sample 24) | 0.130 (sample 24) | 0.182 (sample 24) | extracted |
 | bandwidth | bw | ≥ 200 kHz | | 283.3 | | extracted |
-| pm_a1, pm_a2 | stab | ≥ 55° | 92.0 | 97.3 | 85.6 | extracted |
+| pm_a1, pm_a2 | stab | ≥ 55° | 91.9 | 97.3 | 85.6 | extracted |
 | pm_a3 | stab | ≥ 55° | 70.3 | 81.6 | 63.1 | extracted |
 | pm_tref | stab | ≥ 55° | 70.5 | 68.6 | 72.4 | extracted |
 | bias_start | bias_start | ≤ 20 µs | 0.29 | 0.78 | 0.10 | extracted |
@@ -54,26 +54,28 @@ loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V)
 | power | power | ≤ 1.3 mW | 0.865 | | | extracted |
 | noise (stretch) | noise | ≤ 60 nV/√Hz | 72.5 | 67.9 | 76.7 | extracted |
 | headroom | headroom | ≥ 50 mV | 100.1 | 79.7 | 66.7 | extracted |
-| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.1 | extracted |
+| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.4 | extracted |
 | opamp_gain | opamp_ol | ≥ 85 dB | 87.34 | 87.81 | 85.31 | slab_opamp.toml, extracted op-amp alone |
 | opamp_gain_loaded (as A1) | opamp_loaded | ≥ 80 dB | 73.39 | 75.47 | 69.79 | extracted, not met |
 | opamp_gain_loaded_a3 | opamp_loaded | ≥ 80 dB | 79.84 | 81.44 | 76.65 | extracted, not met |
 | gain_net (network alone) | gain_net_alone | 19.7 to 20.3 V/V | 20.0 | 20.0 | 20.0 | slab_gain_net.toml, extracted |
-| offset_trimmed_supply | trim, no mismatch (make trim-record) | ≤ 1.0 mV | 0.139 | 0.140 | 0.137 | extracted, outside CI |
-| offset_trimmed_temp | trim, no mismatch (make trim-record) | ≤ 2.0 mV | 0.156 | 0.372 | 0.154 | extracted, outside CI |
+| offset_trimmed_supply, worst of 24 samples | trim | ≤ 1.0 mV | 0.167 (sample 4) | 0.167 (sample 4) | 0.169 (sample 4) | extracted |
+| offset_trimmed_temp, worst of 24 samples | trim | ≤ 2.0 mV | 0.220 (sample 19) | 0.571 (sample 19) | 0.186 (sample 4) | extracted |
+| offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | 0.220 | 0.571 | 0.186 | extracted |
+| offset_trimmed_supply, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 1.0 mV | 0.139 | 0.140 | 0.137 | extracted |
+| offset_trimmed_temp, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 2.0 mV | 0.155 | 0.156 | 0.153 | extracted |
 
 | Drawn cell | Area | DRC | LVS |
 |---|---|---|---|
 | slab_opamp | 34,595 µm² | no violation (KLayout deck and Magic) | 109 devices and 8 ports match |
 | slab_gain_net | 6,110.9 µm² | no violation (KLayout deck and Magic) | 44 devices and 5 ports match |
 
-The offset after the production trim is the main figure. The trim bench finds code 32 at
-each corner without mismatch and holds the offset under 0.14 mV over supply and 0.37 mV over
-temperature. It takes about 10 minutes a run, so its 75 runs with mismatch do not fit in CI;
-the rows offset_trimmed_supply and offset_trimmed_temp stay in signoff/pending with these
-figures, and the 24 mismatch samples at each corner were not run. The loaded open-loop gain
-misses 80 dB at every corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is
-not met. The model, the trim register with its flow and the macro top are not built yet.
+The offset after the production trim is the main figure. Sign-off runs the production
+trim procedure on every mismatch sample at every corner: it finds codes 26 to 37 over the
+72 samples, none at the end of the range, and holds the offset within 0.17 mV over supply
+and 0.57 mV over temperature (ss, sample 19), inside the 1.0 mV stretch row too. Without
+mismatch it finds code 32 at each corner. The loaded open-loop gain misses 80 dB at every
+corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is not met. The model, the trim register with its flow and the macro top are not built yet.
 Every open item is in signoff/pending, which CI prints.
 
 The two planted faults are caught in that run: a Miller capacitor of a quarter of its area
@@ -84,13 +86,20 @@ their table is in doc/crossings.rst, and every row that the corners meet is met 
 
 ## Run time
 
-One operating point of the channel needs 3,000 to 3,500 Newton iterations through gmin
-stepping, and the points of a dc sweep fall back to it too (doc/notes/trim-sweep-time.rst).
-The trim sweep therefore steps its 64 codes in one transient, 4 µs a code, in 57 s at tt on
-one thread. The whole of `.ci/run`, on a fresh clone of commit 2f8e243 with an empty HOME
-and 8 cores, took 38 minutes (2,279 s) and 3.44 CPU-hours (12,190 s user and 192 s system).
-`make test` is 11 minutes of it, nearly all in one real trim run at tt. On a 2-core machine
-the estimate is about 110 minutes, close to CI's limit.
+Plain Newton iteration from zero fails on the channel, and a point reached by gmin or source
+stepping does not continue to the next point of a sweep, so every operating point went
+through ngspice's whole ladder (9,198 iterations, 46 s at tt). The benches now take their
+operating points from a transient from rest (benches/op_transient.inc,
+doc/notes/operating-point.rst): 4 to 8 s at tt. One run of the trim bench at tt takes 38 to
+46 s on one thread against its 40 s budget (trim_runtime in signoff/pending). The trim sweep
+steps its 64 codes in one transient, 4 µs a code; one run at tt takes about 75 s under
+`signoff sim` (a transient of about 60 s), over its 1-minute aim
+(doc/notes/trim-sweep-time.rst).
+
+The whole of `.ci/run`, on a fresh clone of commit c3eb3b7 with an empty HOME and 8 cores,
+took 29.8 minutes (1,788 s) and 3.62 CPU-hours (12,747 s user and 267 s system); `make test`
+is about a minute of it. On a 2-core machine that is about 110 minutes, close to CI's
+limit of 120.
 
 ## Set-up and use
 
@@ -109,8 +118,8 @@ make test      # the project's own tests (tcltest), one real trim run at tt amon
 
 `make signoff` runs `signoff run` on every configuration in signoff/ and prints
 signoff/pending. `.ci/run` installs what is missing, runs `make test` and then
-`make signoff`. Records that are too long for CI are make targets: `make trim-record` (the
-production trim at tt, ss and ff), `make crossings` (short benches at the crossings) and
+`make signoff`. Records outside CI are make targets: `make trim-record` (the
+production trim at tt, ss and ff without mismatch), `make crossings` (short benches at the crossings) and
 `make overdrive` (VGS − VT of each matched group). `make pictures` redraws the layout
 pictures in doc/.
 
