@@ -144,7 +144,9 @@ given for rows judged over the 24 mismatch samples.
 
 The trim procedure ran on all 72 mismatch samples and found codes 26 to 37, none at the end
 of the range. The loaded open-loop gain misses its project row at every corner
-(doc/notes/opamp-loaded-gain.rst). The gain rows hold, but the worst mismatch sample at ff
+(doc/notes/opamp-loaded-gain.rst). The input noise is 88 % flicker noise of A1's and A2's
+mirrors and pairs; sizes that meet the 60 nV/√Hz stretch row take A3's phase margin below
+55° (doc/notes/noise-stretch.rst). The gain rows hold, but the worst mismatch sample at ff
 (19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the operating ranges are in doc/crossings.rst.
 
 Production trim

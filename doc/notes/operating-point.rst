@@ -66,6 +66,12 @@ Accuracy, from runs at tt and ss without mismatch, input-referred:
   2.3 uV. The trim bench takes 5 us there: its trimmed offset sits near code 32, a step from
   any code it compares, so 5 uV, 1.5 % of a trim step, moves no decision by more than that.
 - A CMRR run at tt sample 1 gives 97.610 dB against 97.652 dB with the ladder, with 20 us.
+  The worst CMRR sample read 81.21 dB with the ladder, 81.20 dB with 20 us and 81.19 dB with
+  10 us (sign-off runs of 2f8e243, 1459352 and c3eb3b7).
+- The gain bench, whose five points put the output up to 0.25 V from mid-scale, moved more:
+  19.871 / 19.890 / 19.814 V/V at tt / ss / ff with the ladder, 19.871 / 19.890 / 19.826
+  with 20 us and 19.874 / 19.890 / 19.824 with 10 us, at most 0.06 %, against limits of
+  ±1.5 %.
 
 A 1 F capacitor, which opamp_ol and opamp_loaded use to close the DC loop, can't settle in
 a transient from rest, so those two decks keep the ladder; the op-amp alone needs about

@@ -75,7 +75,9 @@ trim procedure on every mismatch sample at every corner: it finds codes 26 to 37
 72 samples, none at the end of the range, and holds the offset within 0.17 mV over supply
 and 0.57 mV over temperature (ss, sample 19), inside the 1.0 mV stretch row too. Without
 mismatch it finds code 32 at each corner. The loaded open-loop gain misses 80 dB at every
-corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is not met. The model, the trim register with its flow and the macro top are not built yet.
+corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is not met: a wider
+pair and mirror reach it only by taking A3's phase margin below its row
+(doc/notes/noise-stretch.rst). The model, the trim register with its flow and the macro top are not built yet.
 Every open item is in signoff/pending, which CI prints.
 
 The two planted faults are caught in that run: a Miller capacitor of a quarter of its area
