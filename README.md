@@ -84,7 +84,25 @@ The two planted faults are caught in that run: a Miller capacitor of a quarter o
 fails pm_a3 (10.7° at ff in one stab run of a patched copy), and a gain unit shorted by a
 misplaced dummy tie fails LVS of slab_gain_net. The five crossings of the operating ranges (ss and ff at both temperature
 ends with the passives against the transistors, ff hot at 1.62 V) were run once outside CI;
-their table is in doc/crossings.rst, and every row that the corners meet is met there.
+their table, with the crossings' definitions and the runs behind each row, is in
+doc/crossings.rst, and every row that the corners meet is met there:
+
+| Figure (limit) | ss_cold_low | ff_hot_high | ff_hot_1v62 | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| bw, kHz (≥ 200) | 474.1 | 267.0 | 438.2 | 265.2 | 480.9 |
+| pm_a1 / pm_a3, deg (≥ 55) | 85.0 / 70.8 | 98.2 / 74.3 | 84.9 / 63.5 | 97.2 / 75.8 | 86.7 / 65.9 |
+| pm_tref, deg (≥ 55) | 71.4 | 69.6 | 73.8 | 71.4 | 68.6 |
+| trim step, mV (0.25 to 0.4) | 0.3254 | 0.3170 | 0.3255 | 0.3242 | 0.3173 |
+| smallest step, mV (≥ 0) | 0.3172 | 0.3130 | 0.3228 | 0.3212 | 0.3152 |
+| trim range, mV (≥ 7.5) | 10.08 | 9.82 | 10.09 | 10.04 | 9.83 |
+| gain, V/V (19.7 to 20.3) | 19.882 | 19.776 | 19.855 | 19.874 | 19.870 |
+| headroom, mV (≥ 50) | 63.8 | 68.8 | 75.1 | 89.7 | 93.9 |
+| bias start, µs (≤ 20) | 0.42 | 0.26 | 0.25 | 0.43 | 0.19 |
+| opamp_ol, dB (≥ 85) | 87.7 | 85.4 | 85.9 | 86.5 | 87.7 |
+| opamp_loaded A1 / A3, dB (≥ 80) | 73.4 / 79.9 | 71.9 / 78.3 | 71.3 / 77.9 | 73.6 / 79.8 | 73.1 / 79.7 |
+
+These crossing runs (`make crossings`) were made before the benches took their operating
+points from a transient from rest, and were not run again since.
 
 ## Run time
 
