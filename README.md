@@ -119,8 +119,10 @@ steps its 64 codes in one transient, 4 µs a code; one run at tt takes about 75 
 The whole of `.ci/run`, on a fresh clone of commit c3eb3b7 with an empty HOME and 8 cores,
 took 29.8 minutes (1,788 s) and 3.62 CPU-hours (12,747 s user and 267 s system); `make test`
 is about a minute of it. A run on 773d3bd, which changes only documents, took 30.3 minutes
-(1,818 s) and 3.64 CPU-hours (12,816 s user and 275 s system), so the 30-minute aim is met in
-one run and missed in the other (ci_runtime in signoff/pending). On a 2-core machine that is about 110 minutes, close to CI's
+(1,818 s) and 3.64 CPU-hours (12,816 s user and 275 s system), and one on 49c372e, which
+changes only documents and signoff/pending, 29.0 minutes (1,737 s) and 3.51 CPU-hours
+(12,369 s user and 281 s system). The 30-minute aim is thus met in two runs and missed in one
+(ci_runtime in signoff/pending). On a 2-core machine that is about 110 minutes, close to CI's
 limit of 120.
 
 ## Set-up and use
