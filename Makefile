@@ -10,8 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/layout/slab_opamp.gds build/layout/slab_gain_net.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists generated layout pictures crossings overdrive trim-record channel test check signoff clean
-all: netlists generated layout
+.PHONY: all netlists generated layout pictures plots crossings overdrive trim-record schematic-record model-trim-record logic flow cosim channel test check signoff clean
+all: netlists generated layout cosim
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/raw/$*.spice > $@
 
+# slab_trim_reg for the macro top bench, which co-simulates it through d_cosim;
+# the wrapper comes first so that its timescale also applies to the register
+COSIM := build/top/slab_top_cosim.vvp
+cosim: $(COSIM)
+
+$(COSIM): tb/slab_top_cosim.sv rtl/slab_trim_reg.sv
+	@mkdir -p build/top
+	iverilog -g2012 -s slab_top_cosim -o $@ tb/slab_top_cosim.sv rtl/slab_trim_reg.sv
+
 # the drawn core, from the Magic scripts; the opamp script takes its sizes from the
 # schematic's own size table
 layout: $(LAYOUTS)
@@ -48,6 +57,15 @@ build/layout/slab_gain_net.gds: layout/slab_gain_net.tcl build/xschem/slab_gain_
 # layout pictures for the documents (committed)
 pictures: layout
 	klayout -zz -r layout/snapshot.py
+
+# curves for the datasheet (committed): offset against code from the transistors and the
+# model, the closed-loop response, and the trimmed offset of the 24 samples at tt against
+# temperature; matplotlib comes into a venv of its own
+plots: netlists layout
+	signoff sim signoff/slab.toml model bw --corner tt,ss,ff --samples 0 -j 4 --out build/plots/curves
+	signoff sim signoff/slab.toml trim --corner tt -j 4 --out build/plots/trim_tt
+	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install matplotlib; }
+	build/venv/bin/python scripts/plots.py build/plots doc
 
 # main job: the whole channel at tt, gain from the clocked chain and offset at mid code
 channel: netlists layout
@@ -66,6 +84,21 @@ overdrive: netlists
 	signoff sim build/overdrive/slab.toml overdrive --corner tt --schematic --out build/overdrive/tt
 	signoff sim build/overdrive/slab.toml overdrive --corner ss --schematic --out build/overdrive/ss
 
+# Production trim on the Verilog-A model over 1,200 drawn channels, a record for the
+# datasheet; not part of CI. It simulates only the compiled model, with ideal sources on the bits
+model-trim-record:
+	tclsh scripts/model_trim_record.tcl build/model_trim_record
+	cp build/model_trim_record/model_trim_record.txt doc/model_trim_record.txt
+
+# the trim register's Icarus benches
+logic:
+	tclsh scripts/logic.tcl logic
+	tclsh scripts/logic.tcl logic_reset
+
+# the trim register through the stock flow, in build/flow
+flow:
+	tclsh scripts/flow.tcl
+
 # Trim at each corner without mismatch, a record for the datasheet; CI runs the same bench
 # over every sample in signoff/slab.toml
 trim-record: netlists layout
@@ -73,11 +106,22 @@ trim-record: netlists layout
 	  signoff sim signoff/slab.toml trim --corner $$corner --samples 0 --out build/trim_record/$$corner > build/trim_record_$$corner.log 2>&1 & \
 	done; wait; grep -h "^trim " build/trim_record_*.log
 
+# The channel's benches on the schematic core, without mismatch, at the corners of their rows:
+# the schematic column of the datasheet; not part of CI
+SCHEMATIC_RUNS := gain:tt gain:ss gain:ff trim_sweep:tt trim_sweep:ss trim_sweep:ff \
+  stab:tt stab:ss stab:ff noise:tt noise:ss noise:ff bias_start:tt bias_start:ss bias_start:ff \
+  chain:tt chain:ss chain:ff bw:ss power:tt offset:tt cmrr:tt headroom:tt headroom:ss headroom:ff
+schematic-record: netlists
+	@mkdir -p build/schematic_record
+	printf '%s\n' $(SCHEMATIC_RUNS) | tr ':' ' ' | xargs -P 2 -n 2 sh -c \
+	  'signoff sim signoff/slab.toml $$0 --corner $$1 --samples 0 --schematic --out build/schematic_record/$$0_$$1 > build/schematic_record/$$0_$$1.log 2>&1'
+	grep -h "^[a-z_]* [a-z]*:" build/schematic_record/*.log
+
 test: netlists layout
 	tclsh tests/all.tcl
 
 # every configuration, whole; the open items are printed after the verdicts
-signoff: netlists generated layout
+signoff: netlists generated layout cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -42,14 +42,15 @@ let start_us = 1e6*((line_t gt fast[0])*line_t + (line_t le fast[0])*fast[0])
 let live = fast[1]*line_live
 print start_us live
 
-* REF arrives 30 us after a fast ramp; the DAC current settles from REF's 90 % point
+* REF arrives 10 us after a fast ramp, long after the bias has started (under 1 us at every
+* corner); the DAC current settles from REF's 90 % point, and 30 us are left after it
 alterparam ramp = 1e-6
 alterparam reflate = 1
-alterparam tlate = 30e-6
+alterparam tlate = 10e-6
 reset
-tran 20n 90u uic
+tran 20n 40u uic
 let sig = v(tro)/(4*110e3)
-let t_ref = 30.9e-6
+let t_ref = 10.9e-6
 let final_lo = 0.7e-6
 let final_hi = 1.3e-6
 .include measure/settle.inc

@@ -19,5 +19,8 @@ let resp = v(out)/(v(inp) - v(inn))
 .include measure/f3db.inc
 let f3db_khz = f3db/1000
 print f3db_khz
+* response in dB for the datasheet's plot
+let resp_db = db(resp)
+wrdata bw_response.txt resp_db
 .endc
 .end

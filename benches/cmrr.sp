@@ -15,7 +15,7 @@ xch vdda 0 inp inn ref out b0 b1 b2 b3 b4 b5 slab_channel
 .control
 .include op_transient.inc
 * results live in the const plot, which every later op can see: output and input common
-* mode at the low common mode, common-mode gain, output and input difference at -FS/2
+* mode at the low common mode, common-mode gain, output and input difference at the high one
 let vexc0 = @vexc[dc]
 let xhalf = 0.0125/1.8
 let rlow = 3k*(1 - xhalf)
@@ -32,21 +32,16 @@ alter vexc dc = vexc0 + 0.1
 alter vbot dc = 0.1
 op
 let result[2] = (v(out) - result[0])/((v(inp) + v(inn))/2 - result[1])
-alter vexc dc = vexc0
-alter vbot dc = 0
+let result[3] = v(out)
+let result[4] = v(inp) - v(inn)
 
-* differential gain, half the full scale either side
+* differential gain from the last point to half the full scale, still at the high common
+* mode. Each operating point of the channel costs a transient from rest, and three points
+* gave the figure of four (±FS/2 at the middle common mode) to 0.02 dB over the 24 samples at tt
 alter rb1 = rhigh
 alter rb2 = rlow
 alter rb3 = rlow
 alter rb4 = rhigh
-op
-let result[3] = v(out)
-let result[4] = v(inp) - v(inn)
-alter rb1 = rlow
-alter rb2 = rhigh
-alter rb3 = rhigh
-alter rb4 = rlow
 op
 let adm = (v(out) - result[3])/(v(inp) - v(inn) - result[4])
 

@@ -7,10 +7,38 @@ res_high_po gain network form the input stage, and a unity-gain difference ampli
 refers the result to REF. The input-referred offset is trimmed in production by a 6-bit
 current DAC that sinks current from the drains of A1's input pair. The DAC's unit current is
 VREF/2 across a resistor of the same type as the bias block's, so the trim step is a ratio of
-like resistors.
+like resistors. A serial trim register holds the code, which the host writes after every
+reset. The macro top, slab_top (spice/slab_top.spice), joins the register to the channel.
 
 The bridge is excited from the supply, so its full scale is ratiometric: ±25 mV at 1.8 V,
 13.9 mV/V. With the bridge at full scale OUT swings REF ± 0.5 V at 1.8 V.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 SCK  SDI  CS_N  RST_N              SDO
+                  |    |    |     |                  ^
+             +----v----v----v-----v------------------+----+
+             | slab_trim_reg, sky130_fd_sc_hd, resets to 100000 |
+             +-------------------------+-----------------------+
+                                       | TRIM[5:0], two inv_1 a bit
+                                       v B0..B5
+      +---------------------------------------------------------------+
+      | slab_channel                                                  |
+      |  slab_bias --> IB of A1, A2, A3 and the DAC loop              |
+      |                                                               |
+ INP -+-> A1 -- OA -- Rf -- NA -- Rg -- NB -- Rf -- OB -- A2 <--------+- INN
+      |     ^   slab_gain_net (drawn)                 ^               |
+      |     | TA, TB      slab_trim_dac (B0..B5, REF) | DA, DB        |
+      |                                                               |
+      |  OA, OB --> A3 with slab_diff_net, referred to REF -----------+--> OUT
+      +---------------------------------------------------------------+
+ REF -----------------------------------------------------------------^
+
+A1, A2 and A3 are the same cell, slab_opamp, which is drawn. OUT = REF + 20 (INP − INN) plus
+the input-referred offset, which the code moves by about 0.32 mV a step.
 
 Pins
 ----
@@ -33,124 +61,128 @@ Pins
    * - OUT
      - output
      - REF + 20 (INP − INN), into 10 pF and a 4 pF sampling capacitor
-   * - B0 to B5
+   * - SCK, SDI, CS_N
      - input
-     - trim code, offset binary, 100000 is mid scale
+     - serial port of the trim register, SCK up to 10 MHz
+   * - RST_N
+     - input
+     - asynchronous reset of the trim register to code 100000, active low
+   * - SDO
+     - output
+     - read-back of the held code
 
-Offset trim
------------
+slab_channel on its own has the pins B0 to B5 in place of the serial port, offset binary,
+100000 being mid scale. The benches of the channel drive them through kit inverters.
 
-Code c moves the input-referred offset by (c − 32) steps of about 0.31 mV. Production
-measures the offset with the inputs shorted at 27 C and 1.8 V, searches the code from the
-MSB down, keeps the better of the found code and its neighbour, and stores the code in the
-part's trim record. The macro has no storage of its own. The serial trim register resets to
-100000, so the host must write the recorded code after every reset and power-up, and the
-offset limits apply only once it has done so.
+Trim register
+-------------
 
-The serial frame of the trim register is eight bits on SCK rising edges while CS_N is low:
-a write flag, a spare bit sent as 0, then the six code bits MSB first. A frame with the flag
-at 1 loads the code on its eighth rising edge. CS_N high clears the bit counter at once, so
-an aborted frame leaves the held code as it was and the next frame starts at its first bit.
-SDO shifts the held code out MSB first, changing on the falling edge of SCK. The register is
-specified here and is not built yet.
-
-Characteristics
----------------
-
-The figures come from the sign-off run of ``.ci/run`` on commit c3eb3b7, with slab_opamp and
-slab_gain_net simulated from their extracted layouts and the other cells from their
-schematics with estimated wire loads, unless a row names another run. The worst sample is
-given for rows judged over the 24 mismatch samples.
+slab_trim_reg (rtl/slab_trim_reg.sv) holds the code and drives B0 to B5 of the channel
+through two kit inverters a bit. The host writes it over a four-wire serial port in
+frames of eight bits, clocked on the rising edge of SCK while CS_N is low. Every frame
+has the same layout:
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Limit
-     - Extracted core
-   * - Gain
-     - bridge ±FS, DC, tt / ss / ff
-     - 19.7 to 20.3 V/V
-     - 19.874 / 19.890 / 19.824
-   * - Gain, worst sample
-     - 24 samples at ff, run once outside CI
-     - 19.7 to 20.3 V/V
-     - 19.722 (sample 19)
-   * - Gain, whole channel
-     - supply ramp, clocked 4 pF sampling, ±20 mV, tt / ss / ff
-     - 19.7 to 20.3 V/V
-     - 19.888 / 19.900 / 19.841
-   * - Offset before trim, σ
-     - code 100000, 24 mismatch samples, tt
-     - 2.0 mV
-     - 0.957 mV
-   * - Offset after trim, over supply
-     - code found at 27 C, 1.8 V and held, 1.62 to 1.98 V; worst of 24 samples, tt / ss / ff
-     - 1.0 mV
-     - 0.167 / 0.167 / 0.169 mV (sample 4)
-   * - Offset after trim, over temperature
-     - as above, −40 and 85 C; worst of 24 samples, tt / ss / ff
-     - 2.0 mV (1.0 mV stretch)
-     - 0.220 (sample 19) / 0.571 (sample 19) / 0.186 mV (sample 4)
-   * - Offset after trim, no mismatch
-     - over supply / over temperature, tt / ss / ff (make trim-record)
-     - 1.0 / 2.0 mV
-     - 0.139 / 0.140 / 0.137 mV; 0.155 / 0.156 / 0.153 mV
-   * - Trim step
-     - codes 0 to 63, tt / ss / ff
-     - 0.25 to 0.4 mV
-     - 0.3226 / 0.3227 / 0.3226 mV
-   * - Trim range
-     - smaller side from code 100000
-     - ±7.5 mV
-     - 9.99 / 10.00 / 9.99 mV
-   * - Smallest code step
-     - worst of 24 samples a corner
-     - 0 mV
-     - 0.130 mV (ss, sample 24)
-   * - CMRR
-     - DC, ±100 mV common mode, worst of 24 samples
-     - 70 dB
-     - 81.2 dB (sample 10)
-   * - Bandwidth
-     - −3 dB, 10 pF and 4 pF load, ss
-     - 200 kHz
-     - 283.3 kHz
-   * - Phase margin
-     - worst loop (A3), tt / ss / ff
-     - 55°
-     - 70.3° / 81.6° / 63.1°
-   * - Start-up
-     - 1 µs and 100 µs ramps, REF present, worst corner (ss)
-     - 20 µs
-     - 0.78 µs
-   * - Supply power
-     - tt, after start-up
-     - 1.3 mW
-     - 0.865 mW
-   * - Input noise
-     - 1 kHz, from .noise, tt / ss / ff
-     - 60 nV/√Hz (stretch)
-     - 72.5 / 67.9 / 76.7 nV/√Hz, not met
-   * - Op-amp open-loop gain under load
-     - loaded as A1 / as A3, ff
-     - 80 dB (project row)
-     - 69.8 / 76.6 dB, not met
-   * - Area
-     - slab_opamp / slab_gain_net
-     -
-     - 34,595 / 6,110.9 µm²
+   * - SCK rising edge
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - SDI
+     - write flag
+     - spare, 0
+     - code[5]
+     - code[4]
+     - code[3]
+     - code[2]
+     - code[1]
+     - code[0]
+   * - SDO, sampled by the host
+     - 0
+     - 0
+     - TRIM[5]
+     - TRIM[4]
+     - TRIM[3]
+     - TRIM[2]
+     - TRIM[1]
+     - TRIM[0]
 
-The trim procedure ran on all 72 mismatch samples and found codes 26 to 37, none at the end
-of the range. The loaded open-loop gain misses its project row at every corner
-(doc/notes/opamp-loaded-gain.rst). The input noise is 88 % flicker noise of A1's and A2's
-mirrors and pairs; sizes that meet the 60 nV/√Hz stretch row take A3's phase margin below
-55° (doc/notes/noise-stretch.rst). The gain rows hold, but the worst mismatch sample at ff
-(19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the operating ranges are in doc/crossings.rst.
+A frame with the write flag at 1 loads the code into TRIM on its eighth rising edge, and
+B0 to B5 follow within one SCK period. A frame with the flag at 0 only reads back: SDO
+shifts out the held code MSB first in the code's slots, changing on the falling edge of
+SCK, so the host samples it on the next rising edge as it would sample any SPI slave in
+mode 0. In a write frame SDO carries the code held before the frame. Edges after the
+eighth are ignored until CS_N rises.
+
+CS_N high clears the bit counter at once, without an SCK edge. A frame that is cut short
+therefore changes nothing, and the next frame starts at its first bit. RST_N low clears
+the counter and sets TRIM to 100000 (mid scale) at once.
+
+For example, to write code 37 (100101) the host sends 1, 0, 1, 0, 0, 1, 0, 1 on SDI, and
+to read the code it sends a frame that starts with 0.
+
+.. code-block:: text
+
+   CS_N  ‾‾‾\__________________________________________________/‾‾
+   SCK   ______/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\______
+   SDI      < F  >< 0  >< c5 >< c4 >< c3 >< c2 >< c1 >< c0 >
+   SDO      ____________< T5 >< T4 >< T3 >< T2 >< T1 >< T0 >______
+                                                         ^ TRIM loads (F = 1)
+
+.. list-table:: Host timing, as constrained in the flow (scripts/flow/slab_trim_reg.sdc)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - SCK frequency
+     - 10 MHz at most
+   * - SDI and CS_N change
+     - 5 to 20 ns after the falling edge of SCK, with SCK idle low while CS_N moves
+   * - SDO valid
+     - within 30 ns of the falling edge of SCK (20 ns budget before the rising edge)
+   * - RST_N
+     - asynchronous, released while SCK is idle
+
+The register's Icarus bench (tb/slab_trim_reg_tb.sv) sends write frames with every code,
+frames with the flag at 0, short frames of one to seven edges each followed by a good frame,
+an eleven-edge frame and a reset in the middle of a frame, and checks TRIM and the SDO
+read-back as a host samples it: 536 checks, no failure. The reset test
+(tb/slab_trim_reg_reset_tb.sv) leaves the other inputs unknown where that is legal and reads
+the seven output bits at six points after reset: none is unknown. The stock OpenROAD flow
+(scripts/flow.tcl) takes the register to a routed 60 × 60 µm block on sky130hd, and its final
+timing with a 5 % derate on every delay gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack
+     - Worst hold slack
+   * - slow (ss, 100 C, 1.60 V)
+     - 18.53 ns
+     - 0.98 ns
+   * - fast (ff, −40 C, 1.95 V)
+     - 19.42 ns
+     - 0.31 ns
+
+The routing has no violation, antennas included. The figures come from
+``signoff sim`` runs of the logic, logic_reset and flow benches on this tree.
 
 Production trim
 ---------------
+
+Code c moves the input-referred offset by (c − 32) steps of about 0.32 mV. Production
+measures the offset with the inputs shorted at 27 C and 1.8 V, searches the code, writes it
+to the part's trim record, reads it back and verifies it. The macro has no storage of its
+own: the register resets to 100000, so the host must write the recorded code after every
+reset and power-up, and the offset limits apply only once it has done so. RST_N should be
+held low while the supply ramps, since the register's state is undefined before reset.
 
 scripts/trim.tcl holds the procedure that the tester runs. It measures the offset at codes 0
 and 63, which give the polarity, and refuses the part as a dead DAC when the two differ by
@@ -164,9 +196,300 @@ In simulation the procedure runs inside the trim bench (scripts/trim_bench.tcl),
 one ngspice process through a pipe. It trims at 27 C and 1.8 V with the corner's process and
 passives, then holds the code and reports the worst offset at 1.62, 1.8 and 1.98 V
 (offset_supply_mv) and at −40 and 85 C over the same supplies (offset_temp_mv). Sign-off runs
-it at every corner and mismatch sample, 38 to 46 s a run at tt; ``make trim-record`` runs it
-at each corner without mismatch. Its offsets come from transient operating points, which
-settle to within 5 µV of longer runs (doc/notes/operating-point.rst).
+it at every corner and mismatch sample; ``make trim-record`` runs it at each corner without
+mismatch. Its offsets come from transient operating points (doc/notes/operating-point.rst).
+
+The trim over many more parts runs on the model (``make model-trim-record``,
+scripts/model_trim_record.tcl): the same procedure on the compiled Verilog-A model, over 1,200
+drawn channels with the step of each corner and its spread over the mismatch samples, and an
+untrimmed offset with the σ of the mismatch run. The record of that target, with seed
+20240601 (model only, no supply or temperature dependence):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - trims, failures, out of range
+     - 1,200, 0, 0 (0 %)
+   * - trimmed offset, mean and σ
+     - 0.0043 mV, 0.0910 mV
+   * - trimmed offset, worst
+     - 0.1706 mV
+   * - 0.1 %, 1 %, 50 %, 99 % and 99.9 % points
+     - −0.1668, −0.1578, 0.0039, 0.1609, 0.1671 mV
+
+The σ is that of a residual spread evenly over one step (0.322 mV / √12 = 0.093 mV).
+
+Characteristics
+---------------
+
+The extracted column comes from the sign-off run of ``.ci/run`` on commit c3eb3b7, with
+slab_opamp and slab_gain_net simulated from their extracted layouts and the other cells from
+their schematics with estimated wire loads, unless a row names another run. The schematic
+column comes from ``make schematic-record`` (every cell from its schematic, no mismatch), and
+the model column from the model bench, whose parameters are fitted to the extracted core at
+the same corner. The worst sample is given for rows judged over the 24 mismatch samples, and
+the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors high) and ff
+(85 C, 1.98 V, low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 11 15 17 13
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Schematic
+     - Extracted core
+     - Model
+   * - Gain
+     - bridge ±FS, DC, tt / ss / ff
+     - 19.7 to 20.3 V/V
+     - 19.870 / 19.890 / 19.755
+     - 19.874 / 19.890 / 19.824
+     - 19.872 / 19.890 / 19.821
+   * - Gain, worst sample
+     - 24 samples at ff, run once outside CI
+     - 19.7 to 20.3 V/V
+     - not run
+     - 19.722 (sample 19)
+     - 
+   * - Gain, whole channel
+     - supply ramp, clocked 4 pF sampling, ±20 mV, tt / ss / ff
+     - 19.7 to 20.3 V/V
+     - 19.887 / 19.900 / 19.840
+     - 19.888 / 19.900 / 19.841
+     - 
+   * - Offset before trim, σ
+     - code 100000, 24 mismatch samples, tt
+     - 2.0 mV
+     - not run
+     - 0.957 mV
+     - 0.957 mV drawn, taken from the extracted run
+   * - Offset at code 100000, no mismatch
+     - tt / ss / ff
+     - 
+     - −0.134 mV at tt
+     - −0.139 / −0.134 / −0.134 mV
+     - −0.140 / −0.127 / −0.156 mV (fitted)
+   * - Offset after trim, over supply
+     - code found at 27 C, 1.8 V and held, 1.62 to 1.98 V; worst of 24 samples, tt / ss / ff
+     - 1.0 mV
+     - not run
+     - 0.167 / 0.167 / 0.169 mV (sample 4)
+     - 0.171 mV, worst of 1,200 trims, no supply dependence
+   * - Offset after trim, over temperature
+     - as above, −40 and 85 C; worst of 24 samples, tt / ss / ff
+     - 2.0 mV (1.0 mV stretch)
+     - not run
+     - 0.220 (sample 19) / 0.571 (sample 19) / 0.186 mV (sample 4)
+     - no temperature dependence
+   * - Offset after trim, no mismatch
+     - over supply / over temperature, tt / ss / ff
+     - 1.0 / 2.0 mV
+     - not run
+     - 0.139 / 0.140 / 0.137 mV; 0.155 / 0.156 / 0.153 mV
+     - 
+   * - Trim step
+     - codes 0 to 63, tt / ss / ff
+     - 0.25 to 0.4 mV
+     - 0.3215 / 0.3202 / 0.3225 mV
+     - 0.3226 / 0.3227 / 0.3226 mV
+     - 0.3222 / 0.3222 / 0.3222 mV (fitted)
+   * - Trim range
+     - smaller side from code 100000, tt / ss / ff
+     - ±7.5 mV
+     - 9.96 / 9.93 / 9.99 mV
+     - 9.99 / 10.00 / 9.99 mV
+     - 
+   * - Smallest code step
+     - no mismatch at the schematic; worst of 24 samples a corner extracted
+     - 0 mV
+     - 0.319 / 0.309 / 0.320 mV
+     - 0.130 mV (ss, sample 24)
+     - 
+   * - Offset against code, model error
+     - largest of 64 codes, no mismatch, tt / ss / ff
+     - 0.15 mV
+     - 
+     - 
+     - 0.018 / 0.026 / 0.015 mV against the extracted core
+   * - CMRR
+     - DC, ±100 mV common mode; worst of 24 samples extracted
+     - 70 dB
+     - 118.2 dB, tt, no mismatch
+     - 81.2 dB (sample 10)
+     - not modelled
+   * - Bandwidth
+     - −3 dB, 10 pF and 4 pF load, ss
+     - 200 kHz
+     - 293.3 kHz
+     - 283.3 kHz
+     - 284.2 kHz (fitted pole)
+   * - Phase margin, A1 and A2
+     - tt / ss / ff
+     - 55°
+     - 97.5 / 98.7 / 91.1°
+     - 91.9 / 97.3 / 85.6°
+     - 
+   * - Phase margin, A3
+     - tt / ss / ff
+     - 55°
+     - 73.0 / 84.5 / 65.7°
+     - 70.3 / 81.6 / 63.1°
+     - 
+   * - Phase margin, DAC loop
+     - tt / ss / ff
+     - 55°
+     - 70.5 / 68.6 / 72.4°
+     - 70.5 / 68.6 / 72.4°
+     - 
+   * - Start-up
+     - 1 µs and 100 µs ramps, REF present, tt / ss / ff
+     - 20 µs
+     - 0.29 / 0.78 / 0.10 µs
+     - 0.29 / 0.78 / 0.10 µs
+     - 
+   * - Supply power
+     - tt, after start-up
+     - 1.3 mW
+     - 0.861 mW
+     - 0.865 mW
+     - not modelled
+   * - Input noise
+     - 1 kHz, from .noise, tt / ss / ff
+     - 60 nV/√Hz (stretch)
+     - 72.3 / 67.5 / 76.7 nV/√Hz
+     - 72.5 / 67.9 / 76.7 nV/√Hz, not met
+     - 72.0 / 67.5 / 76.1 nV/√Hz (fitted)
+   * - Headroom
+     - smallest VDS − VDsat, tt / ss / ff (project row)
+     - 50 mV
+     - 100.1 / 79.7 / 67.3 mV
+     - 100.1 / 79.7 / 66.7 mV
+     - 
+   * - Op-amp open-loop gain under load
+     - loaded as A1 / as A3, ff (project row)
+     - 80 dB
+     - not run
+     - 69.8 / 76.6 dB, not met
+     - 
+   * - Macro top: code bits
+     - reset, host write of code 26 at 10 MHz, short frame; tt / ss / ff
+     - 0 wrong bits
+     - 
+     - 0 / 0 / 0
+     - 
+   * - Macro top: offset step
+     - code 32 after reset to code 26 written by the host, tt / ss / ff
+     - 0.25 to 0.4 mV
+     - 
+     - 0.3216 / 0.3213 / 0.3218 mV
+     - 
+
+The trim procedure ran on all 72 mismatch samples and found codes 26 to 37, none at the end
+of the range. The loaded open-loop gain misses its project row at every corner
+(doc/notes/opamp-loaded-gain.rst). The input noise is 88 % flicker noise of A1's and A2's
+mirrors and pairs; sizes that meet the 60 nV/√Hz stretch row take A3's phase margin below
+55° (doc/notes/noise-stretch.rst). The gain rows hold, but the worst mismatch sample at ff
+(19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the
+operating ranges are in doc/crossings.rst.
+
+.. image:: offset_code.png
+   :width: 70%
+
+.. image:: trimmed_offset.png
+   :width: 70%
+
+.. image:: response.png
+   :width: 70%
+
+The first plot comes from the model bench at each corner, the second from the trim bench over
+the 24 samples at tt (its held points at 1.8 V), and the third from the bandwidth bench at each
+corner; ``make plots`` makes all three from fresh runs.
+
+Model
+-----
+
+model/slab.va is a Verilog-A model of slab_channel with the same pins, compiled with OpenVAF
+and loaded into ngspice as an OSDI library. It reads like the channel's equations:
+
+.. code-block:: text
+
+   code    = B0 + 2 B1 + 4 B2 + 8 B3 + 16 B4 + 32 B5      (each bit against VDD/2)
+   vos     = vos_mid + vos_step (code − 32)
+   en²(f)  = en_white² (1 + (flicker_corner / f)^flicker_exponent)
+   OUT − REF = gain (INP − INN + vos + en) / (1 + s / (2π fpole1))
+
+The offset is a straight line in code, because the DAC injects its current at the drains of
+A1's input pair. The model draws no supply current and has no CMRR, input current or output
+limit. Its parameters come from the model bench (scripts/model_bench.tcl), which runs the
+channel in transistors at its corner: a .noise sweep at code 32 gives the gain, the −3 dB
+frequency and the input noise, and the staircase of the trim sweep gives the offset at the 64
+codes. The bench fits a least-squares line to the offset and white plus flicker noise to the
+points up to 20 kHz, after taking out the bridge's thermal noise, then runs the compiled model
+in the same fixture. model/README.md gives the parameters and the fit in more detail.
+
+.. list-table:: Model parameters fitted to the extracted core, no mismatch
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - gain
+     - 19.872 V/V
+     - 19.890 V/V
+     - 19.821 V/V
+   * - fpole1
+     - 350.5 kHz
+     - 284.2 kHz
+     - 445.1 kHz
+   * - vos_mid
+     - −0.140 mV
+     - −0.127 mV
+     - −0.156 mV
+   * - vos_step
+     - 0.3222 mV
+     - 0.3222 mV
+     - 0.3222 mV
+   * - en_white
+     - 32.4 nV/√Hz
+     - 29.1 nV/√Hz
+     - 34.3 nV/√Hz
+   * - flicker_corner, flicker_exponent
+     - 3.71 kHz, 1.035
+     - 4.21 kHz, 1.019
+     - 3.65 kHz, 1.048
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Source
+   * - slab_opamp (A1, A2 and A3)
+     - 34,595 µm² each
+     - drawn in Magic, DRC clean, LVS match
+   * - slab_gain_net
+     - 6,110.9 µm²
+     - drawn in Magic, DRC clean, LVS match
+   * - slab_trim_reg
+     - 3,600 µm² (60 × 60 µm die, 951 µm² of cells, 48 % use)
+     - stock OpenROAD flow on sky130hd, routed with no violation
+   * - slab_bias, slab_trim_dac, slab_diff_net
+     - not drawn
+     - schematic only
+   * - slab_top
+     - not drawn; the drawn and routed parts come to 113,496 µm²
+     - sum of three op-amps, the gain network and the register
+
+The macro as a whole is not drawn, so its area is not known beyond that sum.
+
 
 Layout
 ------

@@ -226,6 +226,23 @@ proc ::trim_bench::held_temperatures {} {
     column $lines 6
 }
 
+# The held code's offsets for plots: 27 C at 1.8, 1.62 and 1.98 V, then the temperature sweep
+proc ::trim_bench::write_held {path supply temperature} {
+    set file [open $path w]
+    puts $file "# temp_c vdd_v offset_mv"
+    foreach volts {1.8 1.62 1.98} offset $supply {
+        puts $file "27 $volts $offset"
+    }
+    set index 0
+    foreach celsius {-40 85} {
+        foreach volts {1.62 1.8 1.98} {
+            puts $file "$celsius $volts [lindex $temperature $index]"
+            incr index
+        }
+    }
+    close $file
+}
+
 proc ::trim_bench::worst {values} {
     set worst 0.0
     foreach value $values {
@@ -266,6 +283,7 @@ proc ::trim_bench::main {} {
     set temperature [held_temperatures]
     set usage [talk {"rusage totiter time"}]
     finish
+    write_held [file join $dir trim_held.txt] $supply $temperature
 
     puts "code = $code"
     puts "out_of_range = [dict get $result out_of_range]"

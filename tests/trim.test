@@ -167,7 +167,8 @@ test bench-failed {an ngspice error voids the point even with a value printed} -
 } -returnCodes error -match glob -result {*ngspice reported "Error: Transient op failed*}
 
 # Real run at tt with 2.0 mV in series with INP: the code must be where the line through
-# the untrimmed offset at code 32 with the run's own slope crosses zero
+# the untrimmed offset at code 32 with the run's own slope crosses zero. The held points
+# written for plots must hold the worst that the run reports (printed to 5 digits)
 test bench-sim-tt {a 2.0 mV input offset at tt is trimmed to the code the step predicts} -body {
     set out [file join $root build tests trim_sim]
     set output [exec env SLAB_TRIM_INPUT_MV=2.0 signoff sim [file join $root signoff slab.toml] trim \
@@ -178,9 +179,17 @@ test bench-sim-tt {a 2.0 mV input offset at tt is trimmed to the code the step p
     }
     set slope [dict get $figures slope_mv]
     set predicted [expr {round(32 - [dict get $figures offset_code32_mv]/$slope)}]
+    set file [open [file join $out spec trim tt trim_held.txt]]
+    set held [lsearch -all -inline -not -glob [split [string trim [read $file]] "\n"] #*]
+    close $file
+    set worst 0.0
+    foreach line $held {
+        set worst [expr {max($worst, abs([lindex $line 2]))}]
+    }
     list [expr {abs($slope) > 0.25 && abs($slope) < 0.4}] \
         [expr {abs([dict get $figures code] - $predicted) <= 1}] \
-        [expr {abs([dict get $figures offset_trim_mv]) <= abs($slope)}]
-} -result {1 1 1}
+        [expr {abs([dict get $figures offset_trim_mv]) <= abs($slope)}] \
+        [llength $held] [expr {abs($worst - max([dict get $figures offset_supply_mv], [dict get $figures offset_temp_mv])) < 1e-4}]
+} -result {1 1 1 9 1}
 
 cleanupTests

@@ -77,3 +77,15 @@ A 1 F capacitor, which opamp_ol and opamp_loaded use to close the DC loop, can't
 a transient from rest, so those two decks keep the ladder; the op-amp alone needs about
 1,000 iterations there. bias_start starts its transients from zero with ``uic`` and needs no
 operating point.
+
+Held points after a temperature step
+------------------------------------
+
+The trim bench's held points jump from 27 C to −40 C and from 1.8 V to 1.62 V at once. Runs
+of the trim bench at tt without mismatch, with the later points' transient at 5 us (as
+committed) and at 30 us, agree to 0.6 uV or better at every held point but the first of the
+temperature sweep (−40 C, 1.62 V), where 5 us reads −0.0912 mV and 30 us −0.1212 mV. That
+30 uV is 1.5 % of the 2.0 mV limit, and the worst held offset, which sign-off judges, moved by
+0.3 uV (0.15459 against 0.15484 mV, at 85 C). A 3 us transient left that point 2.5 mV off
+and cost the same 56 s, since ngspice's transient operating point takes 50 steps whatever
+its length.

@@ -56,3 +56,8 @@ of about 40 s, and a run at tt 76 s under signoff sim. Since a 125 ns step costs
 (8,692 iterations against 8,047 at 250 ns) and reads the smallest step as 0.3212 mV, close to
 the 0.3215 mV of a Gear run and of a run with pulse-driven code bits, where 250 ns reads
 0.3127 mV, the deck now uses 125 ns.
+
+A fourth attempt on the trim bench shortened the later points' transient from 5 us to 3 us.
+The run took the same 56 s as the committed bench on the same loaded machine, because the
+transient operating point always takes 50 steps (its step is the length over 50), and it left
+the first held point at −40 C and 1.62 V 2.5 mV away from a 30 us run. It was not kept.

@@ -3,9 +3,15 @@
 SLAB is the analog front end for a 3 kΩ resistive bridge on SKY130 (sky130A): a
 three-op-amp instrumentation amplifier with a gain of 20 around a 0.9 V reference pin, and a
 6-bit current DAC that trims the input-referred offset in production. It is delivered as a
-hard macro for pressure and strain sensing and runs from 1.62 to 1.98 V at −40 to 85 C.
+hard macro for pressure and strain sensing and runs from 1.62 to 1.98 V at −40 to 85 C. A
+serial trim register (slab_trim_reg, SystemVerilog on sky130_fd_sc_hd) holds the code, which
+the host writes after every reset, and a Verilog-A model of the channel serves records too
+long for transistor runs.
 
 ```
+   SCK SDI CS_N RST_N ──► slab_trim_reg ──► SDO          (macro top: slab_top)
+                               │ TRIM[5:0] through two inv_1 a bit
+                               ▼ B0..B5
           slab_bias ──► IB of A1, A2, A3 and of the DAC loop
                          │
  INP ──► A1(+) ── OA ─ Rf ─ NA ─ Rg ─ NB ─ Rf ─ OB ── A2(+) ◄── INN
@@ -22,9 +28,11 @@ pair through 32:1 attenuators, and the same mid-scale current from the pair drai
 A3. Its unit current is VREF/2 across a res_high_po resistor, and A1's transconductance
 follows a beta multiplier whose resistor is the same unit, so the trim step is a ratio of
 like resistors. The op-amp (slab_opamp, which serves all three) and the gain network
-(slab_gain_net) are drawn in Magic and every bench simulates them as extracted. The design,
-its groups and its budgets are described in doc/datasheet.rst, and the review of the plan
-and of the first cut is in doc/design_review.rst.
+(slab_gain_net) are drawn in Magic and every bench simulates them as extracted. The register
+goes through the stock OpenROAD flow, and the macro top's bench co-simulates it in Icarus
+through ngspice's d_cosim with the channel in transistors. The design, the register's frame,
+the model and the budgets are described in doc/datasheet.rst, and the review of the plan and
+of the first cut is in doc/design_review.rst.
 
 ## Results
 
@@ -64,6 +72,15 @@ loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V)
 | offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | 0.220 | 0.571 | 0.186 | extracted |
 | offset_trimmed_supply, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 1.0 mV | 0.139 | 0.140 | 0.137 | extracted |
 | offset_trimmed_temp, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 2.0 mV | 0.155 | 0.156 | 0.153 | extracted |
+| model_fit | model | ≤ 0.15 mV | 0.018 | 0.026 | 0.015 | Verilog-A model against the extracted core |
+| top_code | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
+| top_readback | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
+| top_step | top | 0.25 to 0.4 mV | 0.3216 | 0.3213 | 0.3218 | extracted, register co-simulated in Icarus |
+| logic_failures, logic_checks | logic | 0, ≥ 100 | 0, 536 | | | RTL in Icarus |
+| logic_reset, logic_reset_checked | logic_reset | 0, ≥ 1 | 0, 42 | | | RTL in Icarus |
+| flow_violations | flow | 0 | 0 | | | routed on sky130hd |
+| flow_setup_slow, flow_hold_slow | flow | ≥ 0 ns | 18.53, 0.98 | | | routed, slow corner, 5 % derate |
+| flow_setup_fast, flow_hold_fast | flow | ≥ 0 ns | 19.42, 0.31 | | | routed, fast corner, 5 % derate |
 
 | Drawn cell | Area | DRC | LVS |
 |---|---|---|---|
@@ -77,12 +94,18 @@ and 0.57 mV over temperature (ss, sample 19), inside the 1.0 mV stretch row too.
 mismatch it finds code 32 at each corner. The loaded open-loop gain misses 80 dB at every
 corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is not met: a wider
 pair and mirror reach it only by taking A3's phase margin below its row
-(doc/notes/noise-stretch.rst). The model, the trim register with its flow and the macro top are not built yet.
-Every open item is in signoff/pending, which CI prints.
+(doc/notes/noise-stretch.rst). The Verilog-A model follows the transistors' offset against code
+within 0.026 mV at every corner, and the production trim run on the model over 1,200 drawn
+channels leaves at most 0.171 mV with none out of range (doc/model_trim_record.txt). Through
+the macro top, the host's write of a recorded code at 10 MHz reaches B0 to B5 and moves the
+offset by 0.32 mV a code at every corner, and a short frame leaves the code as it was. Every
+open item is in signoff/pending, which CI prints.
 
-The two planted faults are caught in that run: a Miller capacitor of a quarter of its area
-fails pm_a3 (10.7° at ff in one stab run of a patched copy), and a gain unit shorted by a
-misplaced dummy tie fails LVS of slab_gain_net. The five crossings of the operating ranges (ss and ff at both temperature
+The four planted faults are caught in that run: a Miller capacitor of a quarter of its area
+fails pm_a3 (10.7° at ff in one stab run of a patched copy); trim DAC units steered by the bit
+below their own fail model_fit (0.321 mV at tt in a run of a patched copy); a gain unit
+shorted by a misplaced dummy tie fails LVS of slab_gain_net; and the register's bit counter
+cleared by CS_N only on an SCK edge fails the logic bench (260 failures). The five crossings of the operating ranges (ss and ff at both temperature
 ends with the passives against the transistors, ff hot at 1.62 V) were run once outside CI;
 their table, with the crossings' definitions and the runs behind each row, is in
 doc/crossings.rst, and every row that the corners meet is met there:
@@ -127,11 +150,12 @@ limit of 120.
 
 ## Set-up and use
 
-The machine needs ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`
-(default /opt/pdk), Tcl with tcllib, and `signoff`, the project's sign-off command.
-`signoff` is a tool the project needs and does not contain. Only its last line, `SIGNOFF
-PASS`, is a sign-off; `SIGNOFF OPEN` means that every failing item is on the list in
-signoff/pending.
+The machine needs ngspice (with its d_cosim library for Icarus), xschem, Magic, netgen,
+KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME` (default /opt/orfs/flow), the sky130A PDK under `PDK_ROOT` (default /opt/pdk),
+Tcl with tcllib, and `signoff`, the project's sign-off command. `signoff` is a tool the
+project needs and does not contain. Only its last line, `SIGNOFF PASS`, is a sign-off;
+`SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -142,10 +166,15 @@ make test      # the project's own tests (tcltest), one real trim run at tt amon
 
 `make signoff` runs `signoff run` on every configuration in signoff/ and prints
 signoff/pending. `.ci/run` installs what is missing, runs `make test` and then
-`make signoff`. Records outside CI are make targets: `make trim-record` (the
-production trim at tt, ss and ff without mismatch), `make crossings` (short benches at the crossings) and
-`make overdrive` (VGS − VT of each matched group). `make pictures` redraws the layout
-pictures in doc/.
+`make signoff`. `make logic` runs the register's Icarus benches, `make flow` takes it
+through the stock flow into build/flow, and `make cosim` compiles it for the macro top's
+bench. Records outside CI are make targets: `make trim-record` (the production trim at tt,
+ss and ff without mismatch), `make model-trim-record` (the production trim on the model over
+1,200 drawn channels, copied to doc/model_trim_record.txt), `make schematic-record` (the
+benches on the schematic core, the datasheet's schematic column), `make crossings` (short
+benches at the crossings) and `make overdrive` (VGS − VT of each matched group). `make plots`
+makes the datasheet's curves from fresh runs (matplotlib comes into a venv in build/), and
+`make pictures` redraws the layout pictures in doc/.
 
 ## Layout of the tree
 
@@ -153,9 +182,12 @@ pictures in doc/.
 |---|---|
 | xschem/ | leaf cells (slab_bias, slab_opamp, slab_gain_net, slab_diff_net, slab_trim_dac), typed out by the Tcl scripts beside them (bias.tcl, opamp.tcl with opamp_sizes.tcl, networks.tcl, trim_dac.tcl, sharing schematic.tcl); edit a script and run it, never the schematic |
 | layout/ | Magic scripts of the drawn core (slab_opamp.tcl, slab_gain_net.tcl) and the picture script |
-| spice/ | hand-written upper levels, slab_diffamp and slab_channel |
+| spice/ | hand-written upper levels: slab_diffamp, slab_channel and the macro top slab_top |
+| rtl/ | the trim register, slab_trim_reg.sv |
+| tb/ | the register's Icarus benches and the co-simulation wrapper of the macro top |
+| model/ | the Verilog-A model of the channel and its description |
 | benches/ | ngspice decks, one for each bench, and their measurement includes |
-| scripts/ | the production trim procedure and its bench, the crossings runner |
+| scripts/ | the production trim procedure and its bench, the model bench and the model's trim record, the register's logic and flow scripts (with scripts/flow/), the crossings runner and the plot script |
 | signoff/ | slab.toml, the drawn cells' configurations, the locked limits and the pending list |
-| tests/ | tcltest suites of the measurements and the trim, with their cases and the planted faults |
-| doc/ | datasheet, review table, crossings, layout pictures, and in doc/notes a note on each design failure met so far |
+| tests/ | tcltest suites of the measurements, the trim, the model fit, the logic and flow reports and the top bench, with their cases and the planted faults |
+| doc/ | datasheet, review table, crossings, the model trim record, plots and layout pictures, and in doc/notes a note on each design failure met so far |
