@@ -171,8 +171,8 @@ timing with a 5 % derate on every delay gives:
      - 19.42 ns
      - 0.31 ns
 
-The routing has no violation, antennas included. The figures come from
-``signoff sim`` runs of the logic, logic_reset and flow benches on this tree.
+The routing has no violation, antennas included. These figures come from the sign-off run of
+``.ci/run`` on commit 92ff5d6.
 
 Production trim
 ---------------
@@ -224,7 +224,7 @@ The σ is that of a residual spread evenly over one step (0.322 mV / √12 = 0.0
 Characteristics
 ---------------
 
-The extracted column comes from the sign-off run of ``.ci/run`` on commit c3eb3b7, with
+The extracted column comes from the sign-off run of ``.ci/run`` on commit 92ff5d6, with
 slab_opamp and slab_gain_net simulated from their extracted layouts and the other cells from
 their schematics with estimated wire loads, unless a row names another run. The schematic
 column comes from ``make schematic-record`` (every cell from its schematic, no mismatch), and
@@ -354,8 +354,8 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
    * - Supply power
      - tt, after start-up
      - 1.3 mW
-     - 0.861 mW
-     - 0.865 mW
+     - 0.860 mW
+     - 0.868 mW
      - not modelled
    * - Input noise
      - 1 kHz, from .noise, tt / ss / ff

@@ -61,3 +61,11 @@ A fourth attempt on the trim bench shortened the later points' transient from 5 
 The run took the same 56 s as the committed bench on the same loaded machine, because the
 transient operating point always takes 50 steps (its step is the length over 50), and it left
 the first held point at −40 C and 1.62 V 2.5 mV away from a 30 us run. It was not kept.
+
+With the model, the top and the register's benches added, CI needed CPU time back, so the
+sweep was run once more at tt with 3 us a code (192 us in all) beside the committed 4 us,
+both with a 125 ns step on an idle machine: 7,560 against 8,692 transient iterations and
+70.3 against 74.5 s of analysis. The iterations gather at the code changes, not in the flat
+part of each interval, so the shorter interval saved 6 % of the time. It read the smallest
+step 6 uV lower at tt and 17 uV lower at ss (0.3040 against 0.3206 mV), with 144 uV of
+settling at ss, so it was not kept.

@@ -37,7 +37,7 @@ of the first cut is in doc/design_review.rst.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of commit
-c3eb3b7 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
+92ff5d6 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
 names another run. In every such run slab_opamp and slab_gain_net are simulated from their
 capacitance-only extraction and the other cells from their schematics with estimated wire
 loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V), ss (−40 C,
@@ -59,7 +59,7 @@ loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V)
 | pm_tref | stab | ≥ 55° | 70.5 | 68.6 | 72.4 | extracted |
 | bias_start | bias_start | ≤ 20 µs | 0.29 | 0.78 | 0.10 | extracted |
 | bias_live | bias_start | 1 | 1 | 1 | 1 | extracted |
-| power | power | ≤ 1.3 mW | 0.865 | | | extracted |
+| power | power | ≤ 1.3 mW | 0.868 | | | extracted |
 | noise (stretch) | noise | ≤ 60 nV/√Hz | 72.5 | 67.9 | 76.7 | extracted |
 | headroom | headroom | ≥ 50 mV | 100.1 | 79.7 | 66.7 | extracted |
 | headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.4 | extracted |
@@ -102,10 +102,10 @@ offset by 0.32 mV a code at every corner, and a short frame leaves the code as i
 open item is in signoff/pending, which CI prints.
 
 The four planted faults are caught in that run: a Miller capacitor of a quarter of its area
-fails pm_a3 (10.7° at ff in one stab run of a patched copy); trim DAC units steered by the bit
-below their own fail model_fit (0.321 mV at tt in a run of a patched copy); a gain unit
-shorted by a misplaced dummy tie fails LVS of slab_gain_net; and the register's bit counter
-cleared by CS_N only on an SCK edge fails the logic bench (260 failures). The five crossings of the operating ranges (ss and ff at both temperature
+fails pm_a3 (10.7° at ff); trim DAC units steered by the bit below their own fail model_fit
+(0.321 mV at every corner); a gain unit shorted by a misplaced dummy tie fails LVS of
+slab_gain_net; and the register's bit counter cleared by CS_N only on an SCK edge fails the
+logic bench (260 failures). The five crossings of the operating ranges (ss and ff at both temperature
 ends with the passives against the transistors, ff hot at 1.62 V) were run once outside CI;
 their table, with the crossings' definitions and the runs behind each row, is in
 doc/crossings.rst, and every row that the corners meet is met there:
@@ -139,14 +139,20 @@ steps its 64 codes in one transient, 4 µs a code; one run at tt takes about 75 
 `signoff sim` (a transient of about 60 s), over its 1-minute aim
 (doc/notes/trim-sweep-time.rst).
 
-The whole of `.ci/run`, on a fresh clone of commit c3eb3b7 with an empty HOME and 8 cores,
-took 29.8 minutes (1,788 s) and 3.62 CPU-hours (12,747 s user and 267 s system); `make test`
-is about a minute of it. A run on 773d3bd, which changes only documents, took 30.3 minutes
-(1,818 s) and 3.64 CPU-hours (12,816 s user and 275 s system), and one on 49c372e, which
-changes only documents and signoff/pending, 29.0 minutes (1,737 s) and 3.51 CPU-hours
-(12,369 s user and 281 s system). The 30-minute aim is thus met in two runs and missed in one
-(ci_runtime in signoff/pending). On a 2-core machine that is about 110 minutes, close to CI's
-limit of 120.
+The CMRR bench takes three operating points instead of four (the figure of four to 0.02 dB
+over the 24 samples at tt), the power bench reads the supply current at the transient
+operating point instead of averaging a 60 µs transient (0.868 against 0.865 mW), and the
+late-REF transient of the start-up bench is 40 µs instead of 90 µs. Together they save about
+5 CPU-minutes, against about 18 that the model, top, logic and flow benches and their faults
+add.
+
+The whole of `.ci/run`, on a fresh clone of commit 92ff5d6 with an empty HOME and 8 cores,
+took 33.0 minutes (1,981 s) and 3.89 CPU-hours (13,695 s user and 306 s system); `make test`
+is about a minute of it. The trim sweep is 113 of those CPU-minutes and the trim bench 57. The
+4-hour bound is met, and the 30-minute aim is missed (ci_runtime in signoff/pending). On a
+2-core machine the run would take about 117 minutes of its 120. Earlier runs, before the
+model, the register and the top: c3eb3b7 took 29.8 minutes and 3.62 CPU-hours, 773d3bd 30.3
+minutes and 3.64, 49c372e 29.0 minutes and 3.51, 64a6042 30.6 minutes and 3.71.
 
 ## Set-up and use
 
