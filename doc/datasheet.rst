@@ -227,9 +227,12 @@ Characteristics
 The extracted column comes from the sign-off run of ``.ci/run`` on commit 92ff5d6, with
 slab_opamp and slab_gain_net simulated from their extracted layouts and the other cells from
 their schematics with estimated wire loads, unless a row names another run. The schematic
-column comes from ``make schematic-record`` (every cell from its schematic, no mismatch), and
-the model column from the model bench, whose parameters are fitted to the extracted core at
-the same corner. The worst sample is given for rows judged over the 24 mismatch samples, and
+column comes from ``make schematic-record`` (every cell from its schematic, no mismatch), run
+on the sources of 92ff5d6 before the CMRR, power and start-up decks took their present form;
+CMRR and power were run again with the committed decks, and the start-up figure does not
+depend on the part that changed. The model column comes from the model bench in the same
+sign-off run, whose parameters are fitted to the extracted core at the same corner. The worst
+sample is given for rows judged over the 24 mismatch samples, and
 the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors high) and ff
 (85 C, 1.98 V, low).
 
@@ -250,7 +253,7 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
      - 19.874 / 19.890 / 19.824
      - 19.872 / 19.890 / 19.821
    * - Gain, worst sample
-     - 24 samples at ff, run once outside CI
+     - 24 samples at ff, run once outside CI on 5f4c46d
      - 19.7 to 20.3 V/V
      - not run
      - 19.722 (sample 19)
@@ -268,7 +271,7 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
      - 0.957 mV
      - 0.957 mV drawn, taken from the extracted run
    * - Offset at code 100000, no mismatch
-     - tt / ss / ff
+     - tt / ss / ff; extracted from make trim-record on c3eb3b7
      - 
      - −0.134 mV at tt
      - −0.139 / −0.134 / −0.134 mV
@@ -278,7 +281,7 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
      - 1.0 mV
      - not run
      - 0.167 / 0.167 / 0.169 mV (sample 4)
-     - 0.171 mV, worst of 1,200 trims, no supply dependence
+     - 0.171 mV, worst of 1,200 trims (make model-trim-record), no supply dependence
    * - Offset after trim, over temperature
      - as above, −40 and 85 C; worst of 24 samples, tt / ss / ff
      - 2.0 mV (1.0 mV stretch)
@@ -286,7 +289,7 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
      - 0.220 (sample 19) / 0.571 (sample 19) / 0.186 mV (sample 4)
      - no temperature dependence
    * - Offset after trim, no mismatch
-     - over supply / over temperature, tt / ss / ff
+     - over supply / over temperature, tt / ss / ff (make trim-record on c3eb3b7)
      - 1.0 / 2.0 mV
      - not run
      - 0.139 / 0.140 / 0.137 mV; 0.155 / 0.156 / 0.153 mV
