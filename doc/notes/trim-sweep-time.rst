@@ -69,3 +69,8 @@ both with a 125 ns step on an idle machine: 7,560 against 8,692 transient iterat
 part of each interval, so the shorter interval saved 6 % of the time. It read the smallest
 step 6 uV lower at tt and 17 uV lower at ss (0.3040 against 0.3206 mV), with 144 uV of
 settling at ss, so it was not kept.
+
+Pulse sources in place of the B-source staircase, which give ngspice the code changes as
+breakpoints, did not help either (tt, two runs side by side): 9,619 transient iterations and
+84.8 s of analysis with the committed 0.4 us ramps, 8,018 and 76.5 s with 20 ns edges, against
+8,692 and 74.5 s for the B-sources. The figures agreed to 0.2 uV in the smallest step.
