@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/layout/slab_opamp.gds build/layout/slab_gain_net.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists generated layout pictures plots crossings overdrive trim-record schematic-record model-trim-record logic flow cosim channel test check signoff clean
+.PHONY: all netlists generated layout pictures plots crossings overdrive tolerance-record trim-record schematic-record model-trim-record logic flow cosim channel test check signoff clean
 all: netlists generated layout cosim
 
 netlists: $(NETLISTS)
@@ -22,7 +22,6 @@ generated:
 	tclsh xschem/networks.tcl build/gen
 	tclsh xschem/trim_dac.tcl build/gen
 	tclsh xschem/bias.tcl build/gen/slab_bias.sch
-	tclsh xschem/opamp.tcl build/gen/slab_opamp.sch
 
 # xschem comments out the top cell's .subckt lines, which are restored here so that
 # the netlist can be included as it is
@@ -42,8 +41,8 @@ $(COSIM): tb/slab_top_cosim.sv rtl/slab_trim_reg.sv
 	@mkdir -p build/top
 	iverilog -g2012 -s slab_top_cosim -o $@ tb/slab_top_cosim.sv rtl/slab_trim_reg.sv
 
-# the drawn core, from the Magic scripts; the opamp script takes its sizes from the
-# schematic's own size table
+# the drawn core, from the Magic scripts; the opamp script takes its sizes from
+# xschem/opamp_sizes.tcl, and LVS holds the hand-drawn schematic to the same values
 layout: $(LAYOUTS)
 
 build/layout/slab_opamp.gds: layout/slab_opamp.tcl xschem/opamp_sizes.tcl
@@ -83,6 +82,24 @@ overdrive: netlists
 	{ cat signoff/slab.toml; printf '\n[[bench]]\nname = "overdrive"\ndeck = "benches/overdrive.sp"\n'; } > build/overdrive/slab.toml
 	signoff sim build/overdrive/slab.toml overdrive --corner tt --schematic --out build/overdrive/tt
 	signoff sim build/overdrive/slab.toml overdrive --corner ss --schematic --out build/overdrive/ss
+
+# The channel's offset at mid code and OUT at +FS at ff without mismatch, at five values of
+# reltol, each against 1e-7 (doc/notes/solver-tolerance.rst); not part of CI. Copies of the
+# deck under build/tolerance take each value for its RELTOL, and a copy of the configuration
+# runs them
+TOLERANCES := 1e-3 1e-4 1e-5 1e-6 1e-7
+tolerance-record: netlists layout
+	@mkdir -p build/tolerance
+	cp signoff/slab.toml build/tolerance/slab.toml
+	for tol in $(TOLERANCES); do \
+	  sed -e "s/RELTOL/$$tol/" -e 's#^\.include #.include ../../benches/#' benches/tolerance.sp \
+	    > build/tolerance/tolerance_$$tol.sp; \
+	  printf '\n[[bench]]\nname = "tolerance_%s"\ndeck = "build/tolerance/tolerance_%s.sp"\n' $$tol $$tol >> build/tolerance/slab.toml; \
+	done
+	for tol in $(TOLERANCES); do \
+	  signoff sim build/tolerance/slab.toml tolerance_$$tol --corner ff --samples 0 --out build/tolerance/$$tol \
+	    > build/tolerance/$$tol.log 2>&1 & \
+	done; wait; grep -h "^tolerance" build/tolerance/*.log
 
 # Production trim on the Verilog-A model over 1,200 drawn channels, a record for the
 # datasheet; not part of CI. It simulates only the compiled model, with ideal sources on the bits

@@ -2,6 +2,10 @@
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
+
+* Ideal bias and pair-drain sinks, unlike opamp_loaded: signoff/slab_opamp.toml, which runs
+* this deck on the drawn cell, holds slab_opamp alone, so slab_bias and slab_trim_dac are not
+* there to instantiate
 ibias vdd ib 5u
 ita ta 0 1u
 itb tb 0 1u
@@ -14,8 +18,6 @@ cdc inn 0 1
 cload out 0 14p
 
 .control
-set num_threads=1
-op
 ac dec 20 0.1 100e6
 let gain = db(v(out))
 meas ac ol_gain find gain at=1

@@ -23,116 +23,160 @@ ip3 0 out dc 0 ac 0
 vp4 tro trf dc 0 ac 0
 ip4 0 trf dc 0 ac 0
 
+* Every ac analysis pays a fresh operating point, so each probe is driven alone, and A1 and A2
+* broken together are judged by the two modes that measure/loop_modes.inc forms from those
+* runs. pm_a1 and pm_a2 are the worst of the loop broken at that op-amp alone and of the two
+* modes, and every pm and gm of the op-amps is the worst over the bridge at 0, -FS and +FS
+* (full scale is 25 mV at 1.8 V, ratiometric, so xb = 0.025/1.8 at every supply).
 .control
+save v(a1o) v(oa) v(a2o) v(ob) v(a3o) v(out) v(tro) v(trf) i(vp1) i(vp2) i(vp3) i(vp4)
 .include op_transient.inc
-* A1 alone: ac1, ac2
-alter @vp1[acmag] = 1
-ac dec 20 100 1g
-let tvraw = -v(a1o)/v(oa)
-alter @vp1[acmag] = 0
-alter @ip1[acmag] = 1
-ac dec 20 100 1g
-let ti = -i(vp1)/(i(vp1) + 1)
-let tv = ac1.tvraw
-.include measure/loop_gain.inc
-alter @ip1[acmag] = 0
 
-* A2 alone: ac3, ac4
-alter @vp2[acmag] = 1
-ac dec 20 100 1g
-let tvraw = -v(a2o)/v(ob)
-alter @vp2[acmag] = 0
-alter @ip2[acmag] = 1
-ac dec 20 100 1g
-let ti = -i(vp2)/(i(vp2) + 1)
-let tv = ac3.tvraw
-.include measure/loop_gain.inc
-alter @ip2[acmag] = 0
-
-* A1 and A2 in common mode, broken at both outputs: ac5, ac6
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-ac dec 20 100 1g
-let tvraw = -v(a1o)/v(oa)
-let tvraw2 = -v(a2o)/v(ob)
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-ac dec 20 100 1g
-let ti = -i(vp1)/(i(vp1) + 1)
-let tv = ac5.tvraw
-.include measure/loop_gain.inc
-let pm1 = pm
-let ti = -i(vp2)/(i(vp2) + 1)
-let tv = ac5.tvraw2
-.include measure/loop_gain.inc
-let pm2 = pm
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-
-* A1 and A2 in differential mode: ac7, ac8
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-alter @vp2[acphase] = 180
-ac dec 20 100 1g
-let tvraw = -v(a1o)/v(oa)
-let tvraw2 = -v(a2o)/v(ob)
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-alter @ip2[acphase] = 180
-ac dec 20 100 1g
-let ti = -i(vp1)/(i(vp1) + 1)
-let tv = ac7.tvraw
-.include measure/loop_gain.inc
-let pm1 = pm
-let ti = -i(vp2)/(i(vp2) - 1)
-let tv = ac7.tvraw2
-.include measure/loop_gain.inc
-let pm2 = pm
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-
-* A3: ac9, ac10
-alter @vp3[acmag] = 1
-ac dec 20 100 1g
-let tvraw = -v(a3o)/v(out)
-alter @vp3[acmag] = 0
-alter @ip3[acmag] = 1
-ac dec 20 100 1g
-let ti = -i(vp3)/(i(vp3) + 1)
-let tv = ac9.tvraw
-.include measure/loop_gain.inc
-alter @ip3[acmag] = 0
-
-* DAC reference loop: ac11, ac12
+* DAC reference loop, once at a balanced bridge, since the bridge does not reach it
 alter @vp4[acmag] = 1
 ac dec 20 1 1g
-let tvraw = -v(tro)/v(trf)
+set volt4 = $curplot
 alter @vp4[acmag] = 0
 alter @ip4[acmag] = 1
 ac dec 20 1 1g
+alter @ip4[acmag] = 0
+let tv = -{$volt4}.v(tro)/{$volt4}.v(trf)
 let ti = -i(vp4)/(i(vp4) + 1)
-let tv = ac11.tvraw
 .include measure/loop_gain.inc
+.include measure/loop_margin.inc
+echo loop tref: pm $&pm deg gm $&gm dB fc $&fc Hz
+set pm_tref = ( "$&pm" )
+set gm_tref = ( "$&gm" )
+set fc_tref = "$&fc"
 
-let worst = vector(3)
-let worst[0] = ac2.pm
-let worst[1] = ac6.pm1
-let worst[2] = ac8.pm1
-let pm_a1_deg = vecmin(worst)
-let worst[0] = ac4.pm
-let worst[1] = ac6.pm2
-let worst[2] = ac8.pm2
-let pm_a2_deg = vecmin(worst)
-let pm_a3_deg = ac10.pm
-let pm_tref_deg = ac12.pm
+set pm_a1 = ( )
+set gm_a1 = ( )
+set pm_a2 = ( )
+set gm_a2 = ( )
+set pm_a3 = ( )
+set gm_a3 = ( )
+foreach bridge 0 -0.0138889 0.0138889
+  alterparam xb = $bridge
+  reset
+  * reset drops the saved vectors and the operating-point method, so both are set again
+  save v(a1o) v(oa) v(a2o) v(ob) v(a3o) v(out) v(tro) v(trf) i(vp1) i(vp2) i(vp3) i(vp4)
+  .include op_transient.inc
+
+  * voltage, then current, injected at each op-amp output alone
+  alter @vp1[acmag] = 1
+  ac dec 20 1 1g
+  set volt1 = $curplot
+  alter @vp1[acmag] = 0
+  alter @vp2[acmag] = 1
+  ac dec 20 1 1g
+  set volt2 = $curplot
+  alter @vp2[acmag] = 0
+  alter @vp3[acmag] = 1
+  ac dec 20 1 1g
+  set volt3 = $curplot
+  alter @vp3[acmag] = 0
+  alter @ip1[acmag] = 1
+  ac dec 20 1 1g
+  set curr1 = $curplot
+  alter @ip1[acmag] = 0
+  alter @ip2[acmag] = 1
+  ac dec 20 1 1g
+  set curr2 = $curplot
+  alter @ip2[acmag] = 0
+  alter @ip3[acmag] = 1
+  ac dec 20 1 1g
+  set curr3 = $curplot
+  alter @ip3[acmag] = 0
+
+  * A1 alone
+  let tv = -{$volt1}.v(a1o)/{$volt1}.v(oa)
+  let ti = -{$curr1}.i(vp1)/({$curr1}.i(vp1) + 1)
+  .include measure/loop_gain.inc
+  .include measure/loop_margin.inc
+  echo loop a1 alone at xb $bridge: pm $&pm deg gm $&gm dB fc $&fc Hz
+  set pm_a1 = ( $pm_a1 "$&pm" )
+  set gm_a1 = ( $gm_a1 "$&gm" )
+  if $bridge eq 0
+    set fc_a1 = "$&fc"
+  end
+
+  * A2 alone
+  let tv = -{$volt2}.v(a2o)/{$volt2}.v(ob)
+  let ti = -{$curr2}.i(vp2)/({$curr2}.i(vp2) + 1)
+  .include measure/loop_gain.inc
+  .include measure/loop_margin.inc
+  echo loop a2 alone at xb $bridge: pm $&pm deg gm $&gm dB fc $&fc Hz
+  set pm_a2 = ( $pm_a2 "$&pm" )
+  set gm_a2 = ( $gm_a2 "$&gm" )
+
+  * A1 and A2 broken together: loaded side y is OA for probe 1 and OB for probe 2
+  let yvolt_11 = {$volt1}.v(oa)
+  let yvolt_21 = {$volt1}.v(ob)
+  let yvolt_12 = {$volt2}.v(oa)
+  let yvolt_22 = {$volt2}.v(ob)
+  let ycur_11 = {$curr1}.v(oa)
+  let ycur_21 = {$curr1}.v(ob)
+  let ycur_12 = {$curr2}.v(oa)
+  let ycur_22 = {$curr2}.v(ob)
+  let icur_11 = {$curr1}.i(vp1)
+  let icur_21 = {$curr1}.i(vp2)
+  let icur_12 = {$curr2}.i(vp1)
+  let icur_22 = {$curr2}.i(vp2)
+  .include measure/loop_modes.inc
+  let tloop = tmode1
+  .include measure/loop_margin.inc
+  echo loop a1 and a2 mode 1 at xb $bridge: pm $&pm deg gm $&gm dB fc $&fc Hz
+  set pm_a1 = ( $pm_a1 "$&pm" )
+  set gm_a1 = ( $gm_a1 "$&gm" )
+  set pm_a2 = ( $pm_a2 "$&pm" )
+  set gm_a2 = ( $gm_a2 "$&gm" )
+  let tloop = {$modes_plot}.tmode2
+  .include measure/loop_margin.inc
+  echo loop a1 and a2 mode 2 at xb $bridge: pm $&pm deg gm $&gm dB fc $&fc Hz
+  set pm_a1 = ( $pm_a1 "$&pm" )
+  set gm_a1 = ( $gm_a1 "$&gm" )
+  set pm_a2 = ( $pm_a2 "$&pm" )
+  set gm_a2 = ( $gm_a2 "$&gm" )
+
+  * A3
+  let tv = -{$volt3}.v(a3o)/{$volt3}.v(out)
+  let ti = -{$curr3}.i(vp3)/({$curr3}.i(vp3) + 1)
+  .include measure/loop_gain.inc
+  .include measure/loop_margin.inc
+  echo loop a3 at xb $bridge: pm $&pm deg gm $&gm dB fc $&fc Hz
+  set pm_a3 = ( $pm_a3 "$&pm" )
+  set gm_a3 = ( $gm_a3 "$&gm" )
+  if $bridge eq 0
+    set fc_a3 = "$&fc"
+  end
+end
+
+* worst over modes and inputs
+set pm_list = ( $pm_a1 )
+set gm_list = ( $gm_a1 )
+.include measure/loop_worst.inc
+let pm_a1_deg = pm_worst
+let gm_a1_db = gm_worst
+set pm_list = ( $pm_a2 )
+set gm_list = ( $gm_a2 )
+.include measure/loop_worst.inc
+let pm_a2_deg = pm_worst
+let gm_a2_db = gm_worst
+set pm_list = ( $pm_a3 )
+set gm_list = ( $gm_a3 )
+.include measure/loop_worst.inc
+let pm_a3_deg = pm_worst
+let gm_a3_db = gm_worst
+set pm_list = ( $pm_tref )
+set gm_list = ( $gm_tref )
+.include measure/loop_worst.inc
+let pm_tref_deg = pm_worst
+let gm_tref_db = gm_worst
 print pm_a1_deg pm_a2_deg pm_a3_deg pm_tref_deg
-let fc_a1_hz = ac2.fc
-let fc_a3_hz = ac10.fc
-let fc_tref_hz = ac12.fc
+print gm_a1_db gm_a2_db gm_a3_db gm_tref_db
+let fc_a1_hz = $fc_a1
+let fc_a3_hz = $fc_a3
+let fc_tref_hz = $fc_tref
 print fc_a1_hz fc_a3_hz fc_tref_hz
 .endc
 .end

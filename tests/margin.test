@@ -81,4 +81,48 @@ test margin-nolisting {tables without the expanded listing fail} -body {
     margin margin_nolisting
 } -result failed
 
+# Two op-amps, A1 as the schematic names it and A3 as an extraction does (devices x2, x5, ...,
+# MCA listed source first). The worst of each group sits in a different op-amp and table:
+# sources in A3 at pos (0.27 - 0.15 V), cascodes in A1 at zero (MCB, 0.45 - 0.20 V, under the
+# turned MCA's 280 mV), mirror in A3 at zero, MO in A1 at pos and the diode in A3 at zero. The
+# lower stack members in triode and a dummy diode without current are not judged.
+proc fold_figures {case args} {
+    global root script
+    set code [catch {exec tclsh $script [file join $root tests cases $case] \
+        m.xch.xcore.xa m.xch.xcore.xdiff {*}$args 2>@1} output]
+    if {$code} {
+        return failed
+    }
+    regexp -all -inline {[a-z_]+_mv = \S+} $output
+}
+
+test margin-fold {smallest margin of each folded-cascode group over op-amps and tables} -body {
+    fold_figures margin_fold -fold m.xch.xcore.xa1 m.xch.xcore.xdiff.xa3
+} -result {{margin_mv = 120.0} {source_mv = 120.0} {cascode_mv = 250.0} {mirror_mv = 180.0} {mo_mv = 210.0} {pc_diode_mv = 550.0}}
+
+test margin-fold-one {one op-amp alone gives its own worst} -body {
+    fold_figures margin_fold -fold m.xch.xcore.xa1
+} -result {{margin_mv = 120.0} {source_mv = 150.0} {cascode_mv = 250.0} {mirror_mv = 200.0} {mo_mv = 210.0} {pc_diode_mv = 600.0}}
+
+test margin-fold-off {without -fold only the smallest margin is given} -body {
+    fold_figures margin_fold
+} -result {{margin_mv = 120.0}}
+
+test margin-fold-nodiode {an op-amp whose cascode-gate diode carries no current fails} -body {
+    fold_figures margin_fold_nodiode -fold m.xch.xcore.xa1 m.xch.xcore.xdiff.xa3
+} -result failed
+
+test margin-fold-mirror {a mirror gated by both cascode drains fails} -body {
+    fold_figures margin_fold_mirror -fold m.xch.xcore.xa1 m.xch.xcore.xdiff.xa3
+} -result failed
+
+test margin-fold-empty {-fold without a prefix fails} -body {
+    fold_figures margin_fold -fold
+} -result failed
+
+test margin-fold-switches {-fold and -switches in either order} -body {
+    list [fold_figures margin_fold -fold m.xch.xcore.xa1 -switches nothing] \
+        [fold_figures margin_fold -switches nothing -fold m.xch.xcore.xa1]
+} -result [lrepeat 2 {{margin_mv = 120.0} {source_mv = 150.0} {cascode_mv = 250.0} {mirror_mv = 200.0} {mo_mv = 210.0} {pc_diode_mv = 600.0}}]
+
 cleanupTests

@@ -46,8 +46,8 @@ append text [pins $ports -620]
 append text [note 0 -700 "G11 divider on REF, 10 + 10 units, VREF/2"]
 append text [chain DH 10 REF VH 0 -600 rdh]
 append text [chain DL 10 VH VSS 0 -500 rdl]
-append text [note 800 -700 "G11 RT, 22 units, 110 kOhm"]
-append text [chain T 22 TRO VSS 700 -600 rt]
+append text [note 800 -700 "G11 RT, 21 units, 105 kOhm, for a step near 0.31 mV with the 360 um2 pair"]
+append text [chain T 21 TRO VSS 700 -600 rt]
 
 # OTA bias from IB
 append text [note 0 -300 "IB diode, pin near 0.8 V"]

@@ -1,9 +1,12 @@
-* Loop gain from the two Tian experiments in the current plot: tv = -v(x)/v(y) with the
-* voltage injected between x (driving side) and y, ti = i(x side)/i(y side) with the current
-* injected into the junction. Gives pm (degrees) and fc (Hz) at the unity crossing.
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tmag = mag(tloop)
-let tphase = 180/pi*cph(tloop)
-meas ac loop_phase find tphase when tmag=1 fall=1
-meas ac fc when tmag=1 fall=1
-let pm = 180 + loop_phase
+* Tian's loop gain from its two experiments: tv = -v(x)/v(y) with the voltage injected between
+* x (driving side) and y (loaded side), ti = -i(vp)/(i(vp) + 1) with 1 A injected into y.
+* Gives tloop in the current plot for loop_margin.inc. ngspice pads the shorter of two vectors
+* without a word, so tv and ti of unequal length give no tloop. Both are removed afterwards,
+* so that a later loop whose own let fails can't take them.
+unlet tloop tv_points ti_points
+let tv_points = length(tv)
+let ti_points = length(ti)
+if tv_points eq ti_points
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+end
+unlet tv ti tv_points ti_points

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Saturation margin from ngspice "show m : vds vdsat id" tables and the expanded listing
-# Usage: margin.tcl DIR PREFIX ... [-switches GATE ...]; reads DIR/expanded.txt and every
-# DIR/headroom_*.txt
+# Usage: margin.tcl DIR PREFIX ... [-switches GATE ...] [-fold OPAMP ...]; reads
+# DIR/expanded.txt and every DIR/headroom_*.txt
 
 # show cuts device names to 21 characters, so its columns are matched by position with
 # the devices of "listing e", which it prints in reverse order; every column is checked
@@ -15,6 +15,15 @@
 # pull-up's standby current and works in triode by design. A device whose gate net matches
 # one of the -switches patterns (a code bit, or a rail for the DAC's fixed unit) is a
 # steering switch, which runs in triode by design and is left out too.
+#
+# Each -fold prefix names one slab_opamp instance, whose folded-cascode devices are also
+# reported group by group (source_mv, cascode_mv, mirror_mv, mo_mv, pc_diode_mv), worst over
+# the instances and the tables. An extracted layout renames devices and inner nets, so the
+# groups are found by how the conducting devices connect: the cascode-gate diode is the
+# pfet_01v8_lvt with its drain on its gate (PC), the cascodes are the other pfet_01v8_lvt
+# on PC, the G4 sources are the pfet_01v8 with a drain on a cascode's source (TA, TB), the
+# mirror devices are the nfet_01v8 with a drain on a cascode's drain (FA, FB), and MO is the
+# nfet_01v8 gated by the one of FA and FB that is not the mirror's gate.
 
 proc fail {message} {
     puts stderr "margin.tcl: $message"
@@ -31,12 +40,16 @@ proc read_lines {path} {
     return $lines
 }
 
-# MOS devices in listing order: name drain gate source
+# MOS devices in listing order: name drain gate source kind, where kind is the kit device
+# in the name (nfet_01v8_lvt, pfet_01v8, ...) or "" for a name without one
 proc read_listing {path} {
     set devices {}
     foreach line [read_lines $path] {
         if {[regexp {^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> name drain gate source]} {
-            lappend devices [list [string tolower $name] $drain $gate $source]
+            set name [string tolower $name]
+            set kind ""
+            regexp {\.msky130_fd_pr__([np]fet_01v8(?:_lvt)?)$} $name -> kind
+            lappend devices [list $name $drain $gate $source $kind]
         }
     }
     if {[llength $devices] == 0} {
@@ -92,20 +105,106 @@ proc read_table {path} {
     return $columns
 }
 
-set switches {}
-set marker [lsearch -exact $argv -switches]
-if {$marker >= 0} {
-    set switches [lrange $argv [expr {$marker + 1}] end]
-    set argv [lrange $argv 0 [expr {$marker - 1}]]
-    if {[llength $switches] == 0} {
-        fail "-switches needs at least one gate pattern"
+# Folded-cascode groups of one op-amp instance in one table, from conducting devices given
+# as {name drain gate source kind margin}; returns a dict of group to {margin name} pairs
+proc fold_groups {path prefix conducting} {
+    set members {}
+    foreach device $conducting {
+        if {[string match $prefix.* [lindex $device 0]]} {
+            lappend members $device
+        }
+    }
+
+    # cascode-gate diode and the cascodes on its gate
+    set diodes {}
+    foreach device $members {
+        lassign $device name drain gate source kind
+        if {$kind eq "pfet_01v8_lvt" && $drain eq $gate} {
+            lappend diodes $device
+        }
+    }
+    if {[llength $diodes] != 1} {
+        fail "$path: [llength $diodes] conducting pfet_01v8_lvt diodes under $prefix, not one cascode-gate diode"
+    }
+    set bias [lindex $diodes 0 2]
+    set groups [dict create pc_diode [list [list [lindex $diodes 0 5] [lindex $diodes 0 0]]]]
+    set tops {}
+    set folds {}
+    foreach device $members {
+        lassign $device name drain gate source kind margin
+        if {$kind eq "pfet_01v8_lvt" && $gate eq $bias && $drain ne $gate} {
+            dict lappend groups cascode [list $margin $name]
+            lappend tops $source
+            lappend folds $drain
+        }
+    }
+    if {[llength $tops] != 2} {
+        fail "$path: [llength $tops] conducting cascodes on $bias under $prefix, not two"
+    }
+
+    # sources on the cascodes' sources, mirror on their drains
+    set mirror_gates {}
+    foreach device $members {
+        lassign $device name drain gate source kind margin
+        if {$kind eq "pfet_01v8" && $drain in $tops} {
+            dict lappend groups source [list $margin $name]
+        }
+        if {$kind eq "nfet_01v8" && $drain in $folds} {
+            dict lappend groups mirror [list $margin $name]
+            lappend mirror_gates $gate
+        }
+    }
+    set outputs {}
+    foreach net $folds {
+        if {$net ni $mirror_gates} {
+            lappend outputs $net
+        }
+    }
+    if {[llength $outputs] != 1} {
+        fail "$path: the mirror under $prefix is not gated by exactly one of [join $folds { and }]"
+    }
+    foreach device $members {
+        lassign $device name drain gate source kind margin
+        if {$kind eq "nfet_01v8" && $gate eq [lindex $outputs 0]} {
+            dict lappend groups mo [list $margin $name]
+        }
+    }
+    foreach group {source mirror mo} {
+        if {![dict exists $groups $group]} {
+            fail "$path: no conducting $group device in the fold under $prefix"
+        }
+    }
+    return $groups
+}
+
+# options: prefixes first, then -switches and -fold lists in either order
+set lists [dict create prefixes {}]
+set target prefixes
+foreach word $argv {
+    if {$word in {-switches -fold}} {
+        if {[dict exists $lists $word]} {
+            fail "$word given twice"
+        }
+        set target $word
+        dict set lists $word {}
+        continue
+    }
+    dict lappend lists $target $word
+}
+foreach flag {-switches -fold} {
+    if {![dict exists $lists $flag]} {
+        dict set lists $flag {}
+    } elseif {[llength [dict get $lists $flag]] == 0} {
+        fail "$flag needs at least one pattern"
     }
 }
-if {[llength $argv] < 2} {
-    fail "usage: margin.tcl DIR PREFIX ... \[-switches GATE ...\]"
+set switches [dict get $lists -switches]
+set opamps [dict get $lists -fold]
+if {[llength [dict get $lists prefixes]] < 2} {
+    fail "usage: margin.tcl DIR PREFIX ... \[-switches GATE ...\] \[-fold OPAMP ...\]"
 }
-set folder [lindex $argv 0]
-set prefixes [lrange $argv 1 end]
+set folder [lindex [dict get $lists prefixes] 0]
+set prefixes [lrange [dict get $lists prefixes] 1 end]
 set devices [read_listing [file join $folder expanded.txt]]
 set tables [lsort [glob -nocomplain -directory $folder headroom_*.txt]]
 if {[llength $tables] == 0} {
@@ -133,6 +232,7 @@ foreach device $devices {
 }
 
 set worst {}
+set group_worst [dict create]
 set listed [lreverse $devices]
 foreach path $tables {
     set columns [read_table $path]
@@ -147,23 +247,26 @@ foreach path $tables {
     set upper [dict create]
     foreach column $columns device $listed {
         lassign $column short vds vdsat id
-        lassign $device name drain gate source
+        lassign $device name drain gate source kind
         if {$short ne [string range $name 0 [expr {[string length $short] - 1}]] || [string length $short] < 10} {
             fail "$path: column $short does not match listed device $name"
         }
         if {$vds < 0} {
             lassign [list $source $drain] drain source
         }
-        lappend oriented [list $name $drain $gate $vds $vdsat $id]
+        lappend oriented [list $name $drain $gate $source $kind $vds $vdsat $id]
         dict set upper $source|$gate 1
     }
 
     set counted 0
+    set conducting {}
     foreach device $oriented {
-        lassign $device name drain gate vds vdsat id
-        if {![dict exists $chosen $name] || [dict exists $upper $drain|$gate] || abs($id) < 5e-7} continue
-        incr counted
+        lassign $device name drain gate source kind vds vdsat id
+        if {abs($id) < 5e-7} continue
         set margin [expr {1000*(abs($vds) - abs($vdsat))}]
+        lappend conducting [list $name $drain $gate $source $kind $margin]
+        if {![dict exists $chosen $name] || [dict exists $upper $drain|$gate]} continue
+        incr counted
         if {$worst eq {} || $margin < [lindex $worst 0]} {
             set worst [list $margin $name [file tail $path]]
         }
@@ -172,6 +275,24 @@ foreach path $tables {
         fail "$path: no conducting device under [join $prefixes {, }]"
     }
     puts "[file tail $path]: $counted devices judged"
+
+    foreach opamp $opamps {
+        dict for {group entries} [fold_groups $path $opamp $conducting] {
+            foreach entry $entries {
+                lassign $entry margin name
+                if {![dict exists $group_worst $group] || $margin < [lindex [dict get $group_worst $group] 0]} {
+                    dict set group_worst $group [list $margin $name [file tail $path]]
+                }
+            }
+        }
+    }
 }
 puts "smallest margin at [lindex $worst 1] in [lindex $worst 2]"
 puts [format "margin_mv = %.1f" [lindex $worst 0]]
+foreach group {source cascode mirror mo pc_diode} {
+    if {[dict exists $group_worst $group]} {
+        lassign [dict get $group_worst $group] margin name table
+        puts "smallest $group margin at $name in $table"
+        puts [format "%s_mv = %.1f" $group $margin]
+    }
+}

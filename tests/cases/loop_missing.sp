@@ -10,6 +10,7 @@ ip 0 y dc 0 ac 1
 ac dec 50 1k 1g
 let ti = -i(vp)/(i(vp) + 1)
 .include @MEASURE@/loop_gain.inc
+.include @MEASURE@/loop_margin.inc
 print pm fc
 .endc
 .end

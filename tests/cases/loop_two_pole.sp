@@ -17,6 +17,7 @@ ac dec 50 1k 1g
 let ti = -i(vp)/(i(vp) + 1)
 let tv = ac1.tvraw
 .include @MEASURE@/loop_gain.inc
-print pm fc
+.include @MEASURE@/loop_margin.inc
+print pm fc gm
 .endc
 .end
