@@ -74,6 +74,48 @@ Pins
 slab_channel on its own has the pins B0 to B5 in place of the serial port, offset binary,
 100000 being mid scale. The benches of the channel drive them through kit inverters.
 
+Op-amp
+------
+
+A1, A2 and A3 are one cell, slab_opamp, a two-stage Miller op-amp whose first stage is a
+folded cascode. The nfet_01v8_lvt pair (4 × W 30 L 3 µm a side, 360 µm²) draws 4 IB from
+an nfet_01v8 tail. Each pair drain, TA and TB, is fed by a pfet_01v8 source of 5 IB over
+0.1 V of res_high_po degeneration, and the rest of that current goes down through a
+pfet_01v8_lvt cascode into an nfet_01v8 mirror of two long stacks a side. The cascodes' gate
+comes from a pfet_01v8_lvt diode of low W/L on its own IB and its own RD, so TA and TB sit a
+fixed distance under the sources whatever the input common mode. The mirror's output drives
+an nfet_01v8 common-source stage at 16 IB, compensated by Cc with a nulling resistor. Because
+the second stage no longer sets the pair's VDS, the first stage gives most of the gain. The
+trim DAC sinks its current at TA and TB, which are the cascodes' low-impedance sources.
+
+.. list-table:: slab_opamp devices (xschem/slab_opamp.sch, sizes in xschem/opamp_sizes.tcl)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Current
+   * - input pair (G1)
+     - nfet_01v8_lvt, 4 × W 30 L 3 µm a side, cross-quad
+     - 2 IB a side
+   * - tail and bias (G6)
+     - nfet_01v8 stacks of 7 × L 0.75 µm (tail W 100, bias diode and sinks W 25)
+     - 4 IB, IB
+   * - sources (G4)
+     - pfet_01v8, 4 × W 125 L 0.75 µm, over 4 kΩ (five chains of four units)
+     - 5 IB a side
+   * - cascodes (G5a) and their gate diode
+     - pfet_01v8_lvt W 20 L 1 µm; diode W 7 L 8 µm over its own 20 kΩ
+     - 3 IB less the DAC's 1 µA; IB
+   * - mirror (G5)
+     - nfet_01v8, two stacks of 8 × W 20 L 0.75 µm a side, each over 15 kΩ
+     - 3 IB less 1 µA a side
+   * - second stage
+     - nfet_01v8 W 55 L 1 µm, pfet_01v8 load of four stacks of 6 × W 150 L 0.75 µm
+     - 16 IB
+   * - compensation
+     - Cc 48 × 48 µm MIM (about 4.7 pF), RZ res_high_po W 2 L 70 µm (about 11 kΩ)
+     -
+
 Trim register
 -------------
 
@@ -476,7 +518,7 @@ Area
      - Area
      - Source
    * - slab_opamp (A1, A2 and A3)
-     - 34,595 µm² each
+     - 54,903 µm² each
      - drawn in Magic, DRC clean, LVS match
    * - slab_gain_net
      - 6,110.9 µm²
@@ -488,7 +530,7 @@ Area
      - not drawn
      - schematic only
    * - slab_top
-     - not drawn; the drawn and routed parts come to 113,496 µm²
+     - not drawn; the drawn and routed parts come to 174,420 µm²
      - sum of three op-amps, the gain network and the register
 
 The macro as a whole is not drawn, so its area is not known beyond that sum.
@@ -498,12 +540,14 @@ Layout
 ------
 
 slab_opamp, which serves A1, A2 and A3, and slab_gain_net are drawn by Magic scripts
-(layout/slab_opamp.tcl and layout/slab_gain_net.tcl) with the kit's device generators. The
-op-amp script takes its sizes from the schematic's size table (xschem/opamp_sizes.tcl), so
-the two cannot drift apart. Each cell has a configuration of its own (signoff/slab_opamp.toml
-and signoff/slab_gain_net.toml) that checks DRC with the kit's KLayout deck and Magic, LVS
-with netgen, and one figure of the extracted cell. Every bench of the channel simulates the
-two cells from their capacitance-only extraction.
+(layout/slab_opamp.tcl and layout/slab_gain_net.tcl) that place their own diffusion, poly,
+contact and metal shapes; the kit's device generators are not used. The op-amp script takes
+its sizes from xschem/opamp_sizes.tcl, and the hand-drawn schematic carries the same values,
+so LVS is what holds the two together. Each cell has a configuration of its own
+(signoff/slab_opamp.toml and signoff/slab_gain_net.toml) that checks DRC with the kit's
+KLayout deck and Magic (antenna rules are not run, and density rules are not set for these
+cells), LVS with netgen, and one figure of the extracted cell. Every bench of the channel
+simulates the two cells from their capacitance-only extraction.
 
 .. list-table::
    :header-rows: 1
@@ -512,11 +556,17 @@ two cells from their capacitance-only extraction.
      - Area
      - Placement
    * - slab_opamp
-     - 34,595 µm²
-     - three rows (NMOS, res_high_po, PMOS in an n-well ring); the input pair as a cross-quad
-       ABBA over BAAB with lvt dummies and a substrate ring; the G4 sources and the G5 mirror
-       as ABBA in half stacks, their resistors interleaved; the tails interleaved with the
-       bias stacks; Cc beside the resistor row
+     - 54,903 µm²
+     - four rows with a routing channel under and over each. NMOS row: the tail split into
+       four stacks and interdigitated with the bias diode and the three bias sinks, with
+       dummies at both ends; the input pair as a cross-quad ABBA over BAAB with lvt dummies
+       in its own guard ring; the mirror as MMA1 MMB1 MMB2 MMA2 with dummies in a guard ring,
+       its degeneration units ABBA then BAAB with end dummies; MO at the right. Middle row: the
+       cascodes side by side on the pair's axis, MCB the mirror image of MCA, in an n-well
+       ring, then RZ and Cc. PMOS row: the cascode-gate diode, then the sources as dummy, A,
+       BB, A, MPB, A, BB, A, dummy with MPB on the axis, then the output load. RD row on top:
+       the source units ABBA with the PB diode's chain above MPB, end dummies. VDD and VSS run
+       as 3 µm metal3 spines at the left edge into 2 µm metal2 buses
    * - slab_gain_net
      - 6,110.9 µm²
      - 42 res_high_po strips in one row, D ABBAABBAABBAABBAABB GG AABBAABBAABBAABBAAB D, so

@@ -19,6 +19,10 @@ namespace eval ::trim_bench {
     # point starts from rest with the 10 us of benches/op_transient.inc; it is code 0, which
     # gives only the polarity and the span, where tens of uV do not matter
     variable search_op "optran 0 0 0 100n 5u 0"
+    # The held temperatures jump from 27 C and 1.8 V to -40 C and 1.62 V at once, which the
+    # second op-amp's channel does not settle in 5 us at ss (1.46 mV against 0.23 mV after
+    # 20 us on one sample, doc/notes/operating-point.rst), so the temperature sweep takes 20 us
+    variable held_op "optran 0 0 0 100n 20u 0"
 }
 
 proc ::trim_bench::environment {name} {
@@ -221,7 +225,8 @@ proc ::trim_bench::offset_at {code} {
 # Held code at -40 and 85 C, supplies 1.62, 1.8 and 1.98 V
 proc ::trim_bench::held_temperatures {} {
     variable offset_expr
-    set lines [talk [list "delete all" "alter vsup dc=1.8" \
+    variable held_op
+    set lines [talk [list "delete all" "alter vsup dc=1.8" $held_op \
         "dc vsup 1.62 1.98 0.18 temp -40 85 125" "let trim_hold = $offset_expr" "print trim_hold"]]
     column $lines 6
 }

@@ -100,6 +100,12 @@ test margin-fold {smallest margin of each folded-cascode group over op-amps and 
     fold_figures margin_fold -fold m.xch.xcore.xa1 m.xch.xcore.xdiff.xa3
 } -result {{margin_mv = 120.0} {source_mv = 120.0} {cascode_mv = 250.0} {mirror_mv = 180.0} {mo_mv = 210.0} {pc_diode_mv = 550.0}}
 
+# An extracted cascode may come as two fingers on the same nets; A3's MCB has a second finger
+# (x9) at zero with 0.33 - 0.20 V, which becomes the worst cascode
+test margin-fold-fingers {a cascode drawn as two fingers counts as one side} -body {
+    fold_figures margin_fold_fingers -fold m.xch.xcore.xa1 m.xch.xcore.xdiff.xa3
+} -result {{margin_mv = 120.0} {source_mv = 120.0} {cascode_mv = 130.0} {mirror_mv = 180.0} {mo_mv = 210.0} {pc_diode_mv = 550.0}}
+
 test margin-fold-one {one op-amp alone gives its own worst} -body {
     fold_figures margin_fold -fold m.xch.xcore.xa1
 } -result {{margin_mv = 120.0} {source_mv = 150.0} {cascode_mv = 250.0} {mirror_mv = 200.0} {mo_mv = 210.0} {pc_diode_mv = 600.0}}

@@ -123,11 +123,17 @@ proc fold_groups {path prefix conducting} {
             lappend diodes $device
         }
     }
-    if {[llength $diodes] != 1} {
-        fail "$path: [llength $diodes] conducting pfet_01v8_lvt diodes under $prefix, not one cascode-gate diode"
+    set biases [lsort -unique [lmap device $diodes {lindex $device 2}]]
+    if {[llength $biases] != 1} {
+        fail "$path: [llength $diodes] conducting pfet_01v8_lvt diodes on [llength $biases] gate nets under $prefix, not one cascode-gate diode"
     }
-    set bias [lindex $diodes 0 2]
-    set groups [dict create pc_diode [list [list [lindex $diodes 0 5] [lindex $diodes 0 0]]]]
+    set bias [lindex $biases 0]
+    set groups [dict create]
+    foreach device $diodes {
+        dict lappend groups pc_diode [list [lindex $device 5] [lindex $device 0]]
+    }
+
+    # a drawn cascode may be split into fingers, which share its source and drain nets
     set tops {}
     set folds {}
     foreach device $members {
@@ -138,8 +144,10 @@ proc fold_groups {path prefix conducting} {
             lappend folds $drain
         }
     }
-    if {[llength $tops] != 2} {
-        fail "$path: [llength $tops] conducting cascodes on $bias under $prefix, not two"
+    set tops [lsort -unique $tops]
+    set folds [lsort -unique $folds]
+    if {[llength $tops] != 2 || [llength $folds] != 2} {
+        fail "$path: the conducting cascodes on $bias under $prefix join [llength $tops] source nets and [llength $folds] drain nets, not two each"
     }
 
     # sources on the cascodes' sources, mirror on their drains

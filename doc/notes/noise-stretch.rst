@@ -1,6 +1,9 @@
 Noise stretch row
 =================
 
+This note describes the first op-amp. With the second, a folded cascode with a wider and
+more degenerated mirror and a 360 µm² pair, the row is met (opamp-folded-cascode.rst).
+
 Failure
 -------
 

@@ -1,6 +1,9 @@
 Op-amp gain under its real load
 ===============================
 
+This note describes the first op-amp. The second one, a folded cascode, meets the rows
+(opamp-folded-cascode.rst).
+
 The open-loop gain row judged slab_opamp into 1 GΩ and 14 pF. Loaded as A1 is in the channel
 (Rf + Rg of the gain network, R3 + R4 of the difference network and Cf, 69 kΩ in all) the
 new opamp_loaded bench gives 73.4 dB at tt and 69.8 dB at ff, against the 80 dB that keeps the

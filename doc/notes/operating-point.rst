@@ -89,3 +89,30 @@ temperature sweep (−40 C, 1.62 V), where 5 us reads −0.0912 mV and 30 us −
 0.3 uV (0.15459 against 0.15484 mV, at 85 C). A 3 us transient left that point 2.5 mV off
 and cost the same 56 s, since ngspice's transient operating point takes 50 steps whatever
 its length.
+
+Second op-amp
+-------------
+
+The folded cascode did not change this. One fresh ``op`` of the channel with the schematic
+op-amp takes dynamic and true gmin stepping: 3,749 iterations at tt, 3,983 at ss and 3,030 at
+ff. A dc sweep of the supply from 1.8 V in 10 mV steps, started from the transient operating
+point, fell back to the transient at every point (about 240 iterations a point), and the
+op-amp alone as a follower fell back to gmin stepping at every point of a 0.1 mV input sweep,
+even with a zero step. As with the first op-amp, a ``.nodeset`` on every node taken from the
+settled solution let the same op-amp converge in 5 iterations and continue at 5 a point, and
+on the whole channel in 7 and then 7 to 9 a point; but KLU stops with "out of memory" when
+the deck carries nodesets on the 2,269 nodes of the extracted channel, and Sparse 1.3 took 72
+s for those 44 iterations. Neither gmin, gshunt, itl1 and itl2, a supply ramp in the transient
+(``optran`` with 1 or 3 us of ramp), ``noopiter``, a longer or shorter step (200 ns, 400 ns)
+nor Gear integration brought the transient start below its 1,635 iterations at tt. Runs
+shorter than 10 us leave the offset off: 5 us reads +23 uV and 3 us 1.68 mV against −12.3 uV.
+So every bench keeps its 10 us start; it now takes about 14 s of a bench's time at tt instead
+of about 6 s, because the new cell's start from rest needs 743 iterations in its first 2 us.
+
+The held points of the trim bench were the one place where 5 us from the last point was no
+longer enough. In the sign-off run of commit 03c300e, ss sample 21 read 1.456 mV at −40 C
+and 1.62 V, the first point after the jump from 27 C and 1.8 V, against 0.230 mV at −40 C and
+1.8 V; the same sample with 20 us a point read 0.228 mV there and agreed elsewhere to 5 uV.
+That spurious figure failed the offset_trimmed_temp_stretch row on two samples. The
+temperature sweep of the trim bench now takes 20 us a point (scripts/trim_bench.tcl), about
+20 s more a run; the search and the supply points keep 5 us.

@@ -74,3 +74,13 @@ Pulse sources in place of the B-source staircase, which give ngspice the code ch
 breakpoints, did not help either (tt, two runs side by side): 9,619 transient iterations and
 84.8 s of analysis with the committed 0.4 us ramps, 8,018 and 76.5 s with 20 ns edges, against
 8,692 and 74.5 s for the B-sources. The figures agreed to 0.2 uV in the smallest step.
+
+With the second op-amp one run at tt takes 85 to 97 s (2,279 time points and 10,434
+transient iterations, 78 s of analysis; idle machine, extracted op-amp). 3 us a code gave
+1,712 points and 8,743 iterations but 74 s of analysis, 4 % less, and read the smallest step
+5 uV lower at tt (0.3022 against 0.3072 mV) and 3 uV lower at ss, with 131 uV of settling;
+a 250 ns step at 4 us a code saved no time. reltol of 3e-3 and 1e-2, trtol of 20, Gear and
+device bypass did not help either (bypass read the smallest step as 0.201 mV). The deck stays
+at 4 us and 125 ns. The trim bench's search could not be shortened: a 2 us settle in place of
+5 us a point left the verify at code 32 0.22 mV from the search's own reading at tt, and the
+bench stopped.

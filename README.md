@@ -27,55 +27,59 @@ The trim DAC sinks 64 binary-weighted units of about 1 µA from the drains of A1
 pair through 32:1 attenuators, and the same mid-scale current from the pair drains of A2 and
 A3. Its unit current is VREF/2 across a res_high_po resistor, and A1's transconductance
 follows a beta multiplier whose resistor is the same unit, so the trim step is a ratio of
-like resistors. The op-amp (slab_opamp, which serves all three) and the gain network
-(slab_gain_net) are drawn in Magic and every bench simulates them as extracted. The register
-goes through the stock OpenROAD flow, and the macro top's bench co-simulates it in Icarus
-through ngspice's d_cosim with the channel in transistors. The design, the register's frame,
-the model and the budgets are described in doc/datasheet.rst, and the review of the plan and
-of the first cut is in doc/design_review.rst.
+like resistors. The op-amp (slab_opamp, which serves all three) is a folded cascode: the
+pair's drain currents fold through pfet_01v8_lvt cascodes into a degenerated nfet_01v8 mirror,
+which drives an nfet_01v8 common-source second stage with Miller compensation. Its schematic
+is drawn by hand in xschem, and it and the gain network (slab_gain_net) are drawn in Magic;
+every bench simulates them as extracted. The register goes through the stock OpenROAD flow,
+and the macro top's bench co-simulates it in Icarus through ngspice's d_cosim with the
+channel in transistors. The design, the register's frame, the model and the budgets are
+described in doc/datasheet.rst, and the review of the plan, of the first cut, of the built
+specification and of the second op-amp is in doc/design_review.rst.
 
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of commit
-92ff5d6 (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
-names another run. In every such run slab_opamp and slab_gain_net are simulated from their
+03c300e (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
+names another run. That run's headroom tables were read again by the margin measurement once
+it learned to take a cascode drawn as two fingers, which it had refused there. In every such run slab_opamp and slab_gain_net are simulated from their
 capacitance-only extraction and the other cells from their schematics with estimated wire
-loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V), ss (−40 C,
+loads; "extracted" in the table means this mix, which signoff's own table calls "on the
+schematic" while any cell is still a schematic. The corners are tt (27 C, 1.8 V), ss (−40 C,
 1.62 V, resistors and capacitors high) and ff (85 C, 1.98 V, low).
 
 | Row | Bench | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|---|
-| chain_typical, chain | chain | 19.7 to 20.3 V/V | 19.888 | 19.900 | 19.841 | extracted |
-| gain | gain | 19.7 to 20.3 V/V | 19.874 | 19.890 | 19.824 | extracted |
-| gain, worst of 24 samples at ff (run once outside CI, commit 5f4c46d) | gain | 19.7 to 20.3 V/V | | | 19.722 (sample 19) | extracted |
-| offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.957 | | | extracted |
-| cmrr, worst sample | cmrr, 24 samples | ≥ 70 dB | 81.2 (sample 10) | | | extracted |
-| trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3226 | 0.3227 | 0.3226 | extracted |
-| trim_range | trim_sweep | ≥ 7.5 mV | 9.994 | 9.995 | 9.992 | extracted |
-| trim_monotonic, worst of 24 samples | trim_sweep | ≥ 0 mV | 0.161 (sample 24) | 0.130 (sample 24) | 0.182 (sample 24) | extracted |
-| bandwidth | bw | ≥ 200 kHz | | 283.3 | | extracted |
-| pm_a1, pm_a2 | stab | ≥ 55° | 91.9 | 97.3 | 85.6 | extracted |
-| pm_a3 | stab | ≥ 55° | 70.3 | 81.6 | 63.1 | extracted |
-| pm_tref | stab | ≥ 55° | 70.5 | 68.6 | 72.4 | extracted |
-| bias_start | bias_start | ≤ 20 µs | 0.29 | 0.78 | 0.10 | extracted |
+| chain_typical, chain | chain | 19.7 to 20.3 V/V | 20.011 | 20.005 | 20.017 | extracted |
+| gain | gain | 19.7 to 20.3 V/V | 19.995 | 19.998 | 19.996 | extracted |
+| gain, 24 samples at ff (run once outside CI on the sources of 03c300e) | gain | 19.7 to 20.3 V/V | | | 19.945 to 20.064 | extracted |
+| offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.651 | | | extracted |
+| cmrr, worst sample | cmrr, 24 samples | ≥ 70 dB | 83.9 (sample 9) | | | extracted |
+| trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3091 | 0.3170 | 0.3050 | extracted |
+| trim_range | trim_sweep | ≥ 7.5 mV | 9.578 | 9.840 | 9.449 | extracted |
+| trim_monotonic, worst of 24 samples | trim_sweep | ≥ 0 mV | 0.185 (sample 6) | 0.157 (sample 6) | 0.196 (sample 6) | extracted |
+| bandwidth | bw | ≥ 200 kHz | | 246.0 | | extracted |
+| pm_a1, pm_a2, worst of -FS, 0, +FS | stab | ≥ 55° | 73.5 | 76.9 | 68.7 | extracted |
+| pm_a3, worst of -FS, 0, +FS | stab | ≥ 55° | 68.5 | 71.6 | 64.2 | extracted |
+| pm_tref | stab | ≥ 55° | 71.7 | 69.9 | 73.4 | extracted |
+| bias_start | bias_start | ≤ 20 µs | 0.29 | 0.79 | 0.11 | extracted |
 | bias_live | bias_start | 1 | 1 | 1 | 1 | extracted |
-| power | power | ≤ 1.3 mW | 0.868 | | | extracted |
-| noise (stretch) | noise | ≤ 60 nV/√Hz | 72.5 | 67.9 | 76.7 | extracted |
-| headroom | headroom | ≥ 50 mV | 100.1 | 79.7 | 66.7 | extracted |
-| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 75.4 | extracted |
-| opamp_gain | opamp_ol | ≥ 85 dB | 87.34 | 87.81 | 85.31 | slab_opamp.toml, extracted op-amp alone |
-| opamp_gain_loaded (as A1) | opamp_loaded | ≥ 80 dB | 73.39 | 75.47 | 69.79 | extracted, not met |
-| opamp_gain_loaded_a3 | opamp_loaded | ≥ 80 dB | 79.84 | 81.44 | 76.65 | extracted, not met |
+| power | power | ≤ 1.3 mW | 0.948 | | | extracted |
+| noise (stretch) | noise | ≤ 60 nV/√Hz | 56.8 | 54.6 | 58.9 | extracted |
+| headroom | headroom | ≥ 50 mV | 100.1 | 77.9 | 68.0 | extracted |
+| headroom_ff_low | headroom at ff, 1.62 V | ≥ 50 mV | | | 69.2 | extracted |
+| opamp_gain | opamp_ol | ≥ 85 dB | 109.31 | 110.43 | 107.69 | slab_opamp.toml, extracted op-amp alone |
+| opamp_gain_loaded (as A1) | opamp_loaded | ≥ 80 dB | 99.40 | 99.86 | 98.18 | extracted |
+| opamp_gain_loaded_a2 | opamp_loaded | ≥ 80 dB | 97.58 | 98.07 | 96.35 | extracted |
+| opamp_gain_loaded_a3 | opamp_loaded | ≥ 80 dB | 104.50 | 104.82 | 103.35 | extracted |
 | gain_net (network alone) | gain_net_alone | 19.7 to 20.3 V/V | 20.0 | 20.0 | 20.0 | slab_gain_net.toml, extracted |
-| offset_trimmed_supply, worst of 24 samples | trim | ≤ 1.0 mV | 0.167 (sample 4) | 0.167 (sample 4) | 0.169 (sample 4) | extracted |
-| offset_trimmed_temp, worst of 24 samples | trim | ≤ 2.0 mV | 0.220 (sample 19) | 0.571 (sample 19) | 0.186 (sample 4) | extracted |
-| offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | 0.220 | 0.571 | 0.186 | extracted |
-| offset_trimmed_supply, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 1.0 mV | 0.139 | 0.140 | 0.137 | extracted |
-| offset_trimmed_temp, no mismatch | trim (make trim-record, commit c3eb3b7) | ≤ 2.0 mV | 0.155 | 0.156 | 0.153 | extracted |
-| model_fit | model | ≤ 0.15 mV | 0.018 | 0.026 | 0.015 | Verilog-A model against the extracted core |
+| offset_trimmed_supply, worst of 24 samples | trim | ≤ 1.0 mV | 0.180 (sample 21) | 0.185 (sample 21) | 0.167 (sample 12) | extracted |
+| offset_trimmed_temp, worst of 24 samples | trim | ≤ 2.0 mV | 0.438 (sample 21) | 1.456 (sample 21) | 0.248 (sample 21) | extracted |
+| offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | as above | | | extracted |
+| model_fit | model | ≤ 0.15 mV | 0.019 | 0.028 | 0.016 | Verilog-A model against the extracted core |
 | top_code | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
 | top_readback | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
-| top_step | top | 0.25 to 0.4 mV | 0.3216 | 0.3213 | 0.3218 | extracted, register co-simulated in Icarus |
+| top_step | top | 0.25 to 0.4 mV | 0.3079 | 0.3154 | 0.3040 | extracted, register co-simulated in Icarus |
 | logic_failures, logic_checks | logic | 0, ≥ 100 | 0, 536 | | | RTL in Icarus |
 | logic_reset, logic_reset_checked | logic_reset | 0, ≥ 1 | 0, 42 | | | RTL in Icarus |
 | flow_violations | flow | 0 | 0 | | | routed on sky130hd |
@@ -84,8 +88,8 @@ loads; "extracted" in the table means this mix. The corners are tt (27 C, 1.8 V)
 
 | Drawn cell | Area | DRC | LVS |
 |---|---|---|---|
-| slab_opamp | 34,595 µm² | no violation (KLayout deck and Magic) | 109 devices and 8 ports match |
-| slab_gain_net | 6,110.9 µm² | no violation (KLayout deck and Magic) | 44 devices and 5 ports match |
+| slab_opamp | 54,903 µm² | no violation (KLayout deck and Magic; antenna rules not run) | 183 devices and 8 ports match |
+| slab_gain_net | 6,110.9 µm² | no violation (KLayout deck and Magic; antenna rules not run) | 44 devices and 5 ports match |
 
 The offset after the production trim is the main figure. Sign-off runs the production
 trim procedure on every mismatch sample at every corner: it finds codes 26 to 37 over the
@@ -186,7 +190,7 @@ makes the datasheet's curves from fresh runs (matplotlib comes into a venv in bu
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (slab_bias, slab_opamp, slab_gain_net, slab_diff_net, slab_trim_dac), typed out by the Tcl scripts beside them (bias.tcl, opamp.tcl with opamp_sizes.tcl, networks.tcl, trim_dac.tcl, sharing schematic.tcl); edit a script and run it, never the schematic |
+| xschem/ | leaf cells (slab_bias, slab_opamp, slab_gain_net, slab_diff_net, slab_trim_dac); slab_opamp.sch is drawn by hand, and its sizes are repeated in opamp_sizes.tcl, which the layout script reads (LVS holds the two together); the other four are typed out by the Tcl scripts beside them (bias.tcl, networks.tcl, trim_dac.tcl, sharing schematic.tcl), so edit a script and run it, never those schematics |
 | layout/ | Magic scripts of the drawn core (slab_opamp.tcl, slab_gain_net.tcl) and the picture script |
 | spice/ | hand-written upper levels: slab_diffamp, slab_channel and the macro top slab_top |
 | rtl/ | the trim register, slab_trim_reg.sv |
