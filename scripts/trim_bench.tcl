@@ -19,10 +19,10 @@ namespace eval ::trim_bench {
     # point starts from rest with the 10 us of benches/op_transient.inc; it is code 0, which
     # gives only the polarity and the span, where tens of uV do not matter
     variable search_op "optran 0 0 0 100n 5u 0"
-    # The held temperatures jump from 27 C and 1.8 V to -40 C and 1.62 V at once, which the
-    # second op-amp's channel does not settle in 5 us at ss (1.46 mV against 0.23 mV after
-    # 20 us on one sample, doc/notes/operating-point.rst), so the temperature sweep takes 20 us
-    variable held_op "optran 0 0 0 100n 20u 0"
+    # The held temperatures jump from 27 C to -40 C at once, which the second op-amp's channel
+    # does not settle in 5 us at ss (1.46 mV against 0.23 mV after 20 us on one sample,
+    # doc/notes/operating-point.rst), so the temperature sweep takes 10 us a point
+    variable held_op "optran 0 0 0 100n 10u 0"
 }
 
 proc ::trim_bench::environment {name} {

@@ -113,6 +113,9 @@ The held points of the trim bench were the one place where 5 us from the last po
 longer enough. In the sign-off run of commit 03c300e, ss sample 21 read 1.456 mV at −40 C
 and 1.62 V, the first point after the jump from 27 C and 1.8 V, against 0.230 mV at −40 C and
 1.8 V; the same sample with 20 us a point read 0.228 mV there and agreed elsewhere to 5 uV.
-That spurious figure failed the offset_trimmed_temp_stretch row on two samples. The
-temperature sweep of the trim bench now takes 20 us a point (scripts/trim_bench.tcl), about
-20 s more a run; the search and the supply points keep 5 us.
+That spurious figure failed the offset_trimmed_temp_stretch row on two samples. It is the
+jump in temperature that settles slowly: sweeping the supply downwards, so that the first
+point at −40 C is at 1.98 V, left that point 1.27 mV off instead. 10 us a point read 0.250 mV
+(22 uV from 20 us) for about 2 s more a run, 20 us about 19 s more, so the temperature sweep
+of the trim bench now takes 10 us a point (scripts/trim_bench.tcl); the search and the supply
+points keep 5 us.
