@@ -44,11 +44,9 @@ simulated as extracted from their layouts, the other cells from their schematics
 Results
 -------
 
-The bandwidth, stability and trim sweep rows come from a second run with the final
-compensation (Cf 0.4 pF, Cc 42 × 42 µm, RZ of L 80 µm). The other rows come from the first run,
-with Cf 0.5 pF, Cc 45 × 45 µm and RZ of L 60 µm, which changes nothing at DC. The headroom
-figures of that run were read again by the margin measurement after it learned to turn
-extracted devices (doc/notes/extracted-stack-orientation.rst).
+The runs were made once on the sources of commit bb33a0a, with the second op-amp (a folded
+cascode) and its compensation as committed (Cf 1 pF, Cc 48 × 48 µm, RZ of L 70 µm). pm_a1 and
+pm_a3 are the worst over the bridge at −FS, 0 and +FS, as the stab bench prints them.
 
 .. list-table::
    :header-rows: 1
@@ -59,82 +57,84 @@ extracted devices (doc/notes/extracted-stack-orientation.rst).
      - ff_hot_1v62
      - ss_hot
      - ff_cold
-   * - bw, kHz (≥ 200, ≥ 240 targeted)
-     - 474.1
-     - 267.0
-     - 438.2
-     - 265.2
-     - 480.9
+   * - bw, kHz (≥ 200)
+     - 420.6
+     - 235.2
+     - 398.9
+     - 234.8
+     - 422.7
    * - pm_a1 / pm_a3, deg (≥ 55)
-     - 85.0 / 70.8
-     - 98.2 / 74.3
-     - 84.9 / 63.5
-     - 97.2 / 75.8
-     - 86.7 / 65.9
+     - 66.0 / 62.2
+     - 80.0 / 73.8
+     - 67.9 / 63.6
+     - 78.8 / 72.9
+     - 67.2 / 63.0
    * - pm_tref, deg (≥ 55)
-     - 71.4
-     - 69.6
-     - 73.8
-     - 71.4
-     - 68.6
+     - 72.5
+     - 70.8
+     - 74.7
+     - 72.5
+     - 69.8
    * - trim step, mV (0.25 to 0.4)
-     - 0.3254
-     - 0.3170
-     - 0.3255
-     - 0.3242
-     - 0.3173
+     - 0.3149
+     - 0.3070
+     - 0.3058
+     - 0.3108
+     - 0.3109
    * - smallest step, mV (≥ 0)
-     - 0.3172
-     - 0.3130
-     - 0.3228
-     - 0.3212
-     - 0.3152
+     - 0.3093
+     - 0.2988
+     - 0.3026
+     - 0.3047
+     - 0.3046
    * - trim range, mV (≥ 7.5)
-     - 10.08
-     - 9.82
-     - 10.09
-     - 10.04
-     - 9.83
+     - 9.76
+     - 9.52
+     - 9.48
+     - 9.63
+     - 9.64
    * - gain, V/V (19.7 to 20.3)
-     - 19.882
-     - 19.776
-     - 19.855
-     - 19.874
-     - 19.870
-   * - offset at code 32, mV
-     - −0.118
-     - −0.162
-     - −0.150
-     - −0.153
-     - −0.122
+     - 19.989
+     - 19.999
+     - 19.991
+     - 19.989
+     - 19.996
    * - headroom, mV (≥ 50)
-     - 63.8
-     - 68.8
-     - 75.1
-     - 89.7
+     - 88.9
+     - 77.5
+     - 69.2
+     - 84.2
      - 93.9
    * - bias start, µs (≤ 20)
-     - 0.42
-     - 0.26
+     - 0.43
+     - 0.27
      - 0.25
      - 0.43
      - 0.19
    * - opamp_ol, dB (≥ 85)
-     - 87.7
-     - 85.4
-     - 85.9
-     - 86.5
-     - 87.7
-   * - opamp_loaded A1 / A3, dB (≥ 80)
-     - 73.4 / 79.9
-     - 71.9 / 78.3
-     - 71.3 / 77.9
-     - 73.6 / 79.8
-     - 73.1 / 79.7
+     - 109.3
+     - 108.6
+     - 106.7
+     - 108.1
+     - 109.8
+   * - opamp_loaded A1 / A2 / A3, dB (≥ 80)
+     - 99.7 / 97.8 / 104.7
+     - 98.5 / 96.7 / 103.6
+     - 97.5 / 95.7 / 102.4
+     - 98.4 / 96.6 / 103.4
+     - 100.0 / 98.1 / 105.1
+   * - offset at mid code, mV
+     - -0.0014
+     - -0.0134
+     - -0.0145
+     - -0.0105
+     - -0.0040
 
-Every row that the corners meet is met at the crossings, except the loaded open-loop gain,
-which misses at the corners too (doc/notes/opamp-loaded-gain.rst). The bandwidth is lowest
-at the hot crossings with high passives, which is why the compensation was set there
-(doc/notes/bandwidth-hot-crossings.rst). The headroom at ff, 85 C and 1.62 V stays a project
-row (headroom_ff_low). The thinnest margins are the op-amp's unloaded gain at ff_hot_high
-(0.4 dB) and A3's headroom at ss_cold_low (13.8 mV).
+Every row that the corners meet is met at the crossings, and every run finished. The
+bandwidth is lowest at the hot crossings with high passives, 234.8 and 235.2 kHz with the
+extracted op-amp and gain network, inside the 200 kHz row but under the 240 kHz that was aimed
+at for the schematic there. The headroom at ff, 85 C and 1.62 V stays a project row
+(headroom_ff_low), and the thinnest margins are A3's phase margin at ss_cold_low (62.2°) and
+the headroom at ff_hot_1v62 (69.2 mV, A3's output load at +FS). The crossings of the first
+op-amp, made before the benches took their operating points from a transient, are in this
+file's history (commit 773d3bd).

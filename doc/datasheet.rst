@@ -38,7 +38,7 @@ Block diagram
  REF -----------------------------------------------------------------^
 
 A1, A2 and A3 are the same cell, slab_opamp, which is drawn. OUT = REF + 20 (INP − INN) plus
-the input-referred offset, which the code moves by about 0.32 mV a step.
+the input-referred offset, which the code moves by about 0.31 mV a step.
 
 Pins
 ----
@@ -219,7 +219,7 @@ The routing has no violation, antennas included. These figures come from the sig
 Production trim
 ---------------
 
-Code c moves the input-referred offset by (c − 32) steps of about 0.32 mV. Production
+Code c moves the input-referred offset by (c − 32) steps of about 0.31 mV. Production
 measures the offset with the inputs shorted at 27 C and 1.8 V, searches the code, writes it
 to the part's trim record, reads it back and verifies it. The macro has no storage of its
 own: the register resets to 100000, so the host must write the recorded code after every
@@ -245,7 +245,8 @@ The trim over many more parts runs on the model (``make model-trim-record``,
 scripts/model_trim_record.tcl): the same procedure on the compiled Verilog-A model, over 1,200
 drawn channels with the step of each corner and its spread over the mismatch samples, and an
 untrimmed offset with the σ of the mismatch run. The record of that target, with seed
-20240601 (model only, no supply or temperature dependence):
+20240601 (model only, no supply or temperature dependence), was made with the first op-amp's
+fitted step and spread and has not been run again:
 
 .. list-table::
    :header-rows: 1
@@ -266,17 +267,16 @@ The σ is that of a residual spread evenly over one step (0.322 mV / √12 = 0.0
 Characteristics
 ---------------
 
-The extracted column comes from the sign-off run of ``.ci/run`` on commit 92ff5d6, with
+The extracted column comes from the sign-off run of ``.ci/run`` on commit bb33a0a, with
 slab_opamp and slab_gain_net simulated from their extracted layouts and the other cells from
 their schematics with estimated wire loads, unless a row names another run. The schematic
-column comes from ``make schematic-record`` (every cell from its schematic, no mismatch), run
-on the sources of 92ff5d6 before the CMRR, power and start-up decks took their present form;
-CMRR and power were run again with the committed decks, and the start-up figure does not
-depend on the part that changed. The model column comes from the model bench in the same
-sign-off run, whose parameters are fitted to the extracted core at the same corner. The worst
-sample is given for rows judged over the 24 mismatch samples, and
-the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors high) and ff
-(85 C, 1.98 V, low).
+column comes from runs of the same benches with every cell from its schematic and no
+mismatch, made with ``signoff sim`` on copies of the configuration while the second op-amp
+was sized (its size table as committed); rows without a figure there were not run on the
+schematic. The model column comes from the model bench in the same sign-off run, whose
+parameters are fitted to the extracted core at the same corner. The worst sample is given
+for rows judged over the 24 mismatch samples, and the corners are tt (27 C, 1.8 V), ss
+(−40 C, 1.62 V, resistors and capacitors high) and ff (85 C, 1.98 V, low).
 
 .. list-table::
    :header-rows: 1
@@ -291,134 +291,122 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
    * - Gain
      - bridge ±FS, DC, tt / ss / ff
      - 19.7 to 20.3 V/V
-     - 19.870 / 19.890 / 19.755
-     - 19.874 / 19.890 / 19.824
-     - 19.872 / 19.890 / 19.821
-   * - Gain, worst sample
-     - 24 samples at ff, run once outside CI on 5f4c46d
+     - 19.988 / 20.010 / 19.991
+     - 19.995 / 19.998 / 19.996
+     - 19.995 / 19.995 / 19.994
+   * - Gain, over samples
+     - 24 samples at ff, run once outside CI on the sources of 03c300e
      - 19.7 to 20.3 V/V
      - not run
-     - 19.722 (sample 19)
+     - 19.945 to 20.064
      - 
    * - Gain, whole channel
      - supply ramp, clocked 4 pF sampling, ±20 mV, tt / ss / ff
      - 19.7 to 20.3 V/V
-     - 19.887 / 19.900 / 19.840
-     - 19.888 / 19.900 / 19.841
+     - not run
+     - 20.011 / 20.005 / 20.017
      - 
    * - Offset before trim, σ
      - code 100000, 24 mismatch samples, tt
      - 2.0 mV
      - not run
-     - 0.957 mV
-     - 0.957 mV drawn, taken from the extracted run
-   * - Offset at code 100000, no mismatch
-     - tt / ss / ff; extracted from make trim-record on c3eb3b7
+     - 0.651 mV
      - 
-     - −0.134 mV at tt
-     - −0.139 / −0.134 / −0.134 mV
-     - −0.140 / −0.127 / −0.156 mV (fitted)
    * - Offset after trim, over supply
      - code found at 27 C, 1.8 V and held, 1.62 to 1.98 V; worst of 24 samples, tt / ss / ff
      - 1.0 mV
      - not run
-     - 0.167 / 0.167 / 0.169 mV (sample 4)
-     - 0.171 mV, worst of 1,200 trims (make model-trim-record), no supply dependence
+     - 0.180 (sample 21) / 0.185 (sample 21) / 0.167 mV (sample 12)
+     - 
    * - Offset after trim, over temperature
      - as above, −40 and 85 C; worst of 24 samples, tt / ss / ff
      - 2.0 mV (1.0 mV stretch)
      - not run
-     - 0.220 (sample 19) / 0.571 (sample 19) / 0.186 mV (sample 4)
+     - 0.210 (sample 21) / 0.250 (sample 21) / 0.192 mV (sample 21)
      - no temperature dependence
-   * - Offset after trim, no mismatch
-     - over supply / over temperature, tt / ss / ff (make trim-record on c3eb3b7)
-     - 1.0 / 2.0 mV
-     - not run
-     - 0.139 / 0.140 / 0.137 mV; 0.155 / 0.156 / 0.153 mV
-     - 
    * - Trim step
      - codes 0 to 63, tt / ss / ff
      - 0.25 to 0.4 mV
-     - 0.3215 / 0.3202 / 0.3225 mV
-     - 0.3226 / 0.3227 / 0.3226 mV
-     - 0.3222 / 0.3222 / 0.3222 mV (fitted)
+     - 0.3079 at tt
+     - 0.3091 / 0.3170 / 0.3050 mV
+     - 
    * - Trim range
      - smaller side from code 100000, tt / ss / ff
      - ±7.5 mV
-     - 9.96 / 9.93 / 9.99 mV
-     - 9.99 / 10.00 / 9.99 mV
+     - 9.54 mV at tt
+     - 9.58 / 9.84 / 9.45 mV
      - 
    * - Smallest code step
-     - no mismatch at the schematic; worst of 24 samples a corner extracted
+     - worst of 24 samples a corner
      - 0 mV
-     - 0.319 / 0.309 / 0.320 mV
-     - 0.130 mV (ss, sample 24)
+     - 0.306 mV at tt, no mismatch
+     - 0.157 mV (ss, sample 6)
      - 
    * - Offset against code, model error
      - largest of 64 codes, no mismatch, tt / ss / ff
      - 0.15 mV
      - 
      - 
-     - 0.018 / 0.026 / 0.015 mV against the extracted core
+     - 0.019 / 0.028 / 0.016 mV against the extracted core
    * - CMRR
-     - DC, ±100 mV common mode; worst of 24 samples extracted
+     - DC, ±100 mV common mode; worst of 24 samples
      - 70 dB
-     - 118.2 dB, tt, no mismatch
-     - 81.2 dB (sample 10)
+     - not run
+     - 83.9 dB (sample 9)
      - not modelled
    * - Bandwidth
      - −3 dB, 10 pF and 4 pF load, ss
      - 200 kHz
-     - 293.3 kHz
-     - 283.3 kHz
-     - 284.2 kHz (fitted pole)
+     - 256.4 kHz
+     - 246.0 kHz
+     - 
    * - Phase margin, A1 and A2
-     - tt / ss / ff
+     - worst of the op-amp alone and the pair's two modes, bridge at −FS, 0 and +FS; tt / ss / ff
      - 55°
-     - 97.5 / 98.7 / 91.1°
-     - 91.9 / 97.3 / 85.6°
+     - not run
+     - 73.5 / 76.9 / 68.7°
      - 
    * - Phase margin, A3
-     - tt / ss / ff
+     - bridge at −FS, 0 and +FS; tt / ss / ff
      - 55°
-     - 73.0 / 84.5 / 65.7°
-     - 70.3 / 81.6 / 63.1°
+     - not run
+     - 68.5 / 71.6 / 64.2°
      - 
    * - Phase margin, DAC loop
      - tt / ss / ff
      - 55°
-     - 70.5 / 68.6 / 72.4°
-     - 70.5 / 68.6 / 72.4°
+     - not run
+     - 71.7 / 69.9 / 73.4°
      - 
    * - Start-up
      - 1 µs and 100 µs ramps, REF present, tt / ss / ff
      - 20 µs
-     - 0.29 / 0.78 / 0.10 µs
-     - 0.29 / 0.78 / 0.10 µs
+     - not run
+     - 0.29 / 0.79 / 0.11 µs
      - 
    * - Supply power
-     - tt, after start-up
+     - tt, after start-up, REF's current left out
      - 1.3 mW
-     - 0.860 mW
-     - 0.868 mW
+     - 0.942 mW
+     - 0.948 mW
      - not modelled
    * - Input noise
      - 1 kHz, from .noise, tt / ss / ff
      - 60 nV/√Hz (stretch)
-     - 72.3 / 67.5 / 76.7 nV/√Hz
-     - 72.5 / 67.9 / 76.7 nV/√Hz, not met
-     - 72.0 / 67.5 / 76.1 nV/√Hz (fitted)
+     - 56.6 / 54.1 / 58.8 nV/√Hz
+     - 56.8 / 54.6 / 58.9 nV/√Hz
+     - 
    * - Headroom
      - smallest VDS − VDsat, tt / ss / ff (project row)
      - 50 mV
-     - 100.1 / 79.7 / 67.3 mV
-     - 100.1 / 79.7 / 66.7 mV
+     - 79.7 mV at ss
+     - 100.1 / 77.9 / 68.0 mV; 69.2 mV at ff, 1.62 V
      - 
    * - Op-amp open-loop gain under load
-     - loaded as A1 / as A3, ff (project row)
+     - loaded as A1 / A2 / A3, ff (project rows)
      - 80 dB
      - not run
-     - 69.8 / 76.6 dB, not met
+     - 98.2 / 96.4 / 103.4 dB
      - 
    * - Macro top: code bits
      - reset, host write of code 26 at 10 MHz, short frame; tt / ss / ff
@@ -430,16 +418,17 @@ the corners are tt (27 C, 1.8 V), ss (−40 C, 1.62 V, resistors and capacitors 
      - code 32 after reset to code 26 written by the host, tt / ss / ff
      - 0.25 to 0.4 mV
      - 
-     - 0.3216 / 0.3213 / 0.3218 mV
+     - 0.3079 / 0.3154 / 0.3040 mV
      - 
 
-The trim procedure ran on all 72 mismatch samples and found codes 26 to 37, none at the end
-of the range. The loaded open-loop gain misses its project row at every corner
-(doc/notes/opamp-loaded-gain.rst). The input noise is 88 % flicker noise of A1's and A2's
-mirrors and pairs; sizes that meet the 60 nV/√Hz stretch row take A3's phase margin below
-55° (doc/notes/noise-stretch.rst). The gain rows hold, but the worst mismatch sample at ff
-(19.722 V/V, −1.39 %) leaves only 0.11 % of the ±1.5 %. Results at the crossings of the
-operating ranges are in doc/crossings.rst.
+The trim procedure ran on all 72 mismatch samples and found codes 27 to 37, none at the end
+of the range. The loaded open-loop
+gain meets its project rows at every corner with 16 dB or more to spare, and the noise meets
+the 60 nV/√Hz stretch row, though not the 50 nV/√Hz that the second op-amp aimed at
+(doc/notes/opamp-folded-cascode.rst). The gain rows hold with the worst mismatch sample at ff
+0.28 % from 20 V/V. Results at the crossings of the operating ranges are in doc/crossings.rst.
+Power excludes the current that REF sinks into the trim DAC's divider, since REF is an
+external pin that the bench drives.
 
 .. image:: offset_code.png
    :width: 70%
@@ -476,7 +465,7 @@ codes. The bench fits a least-squares line to the offset and white plus flicker 
 points up to 20 kHz, after taking out the bridge's thermal noise, then runs the compiled model
 in the same fixture. model/README.md gives the parameters and the fit in more detail.
 
-.. list-table:: Model parameters fitted to the extracted core, no mismatch
+.. list-table:: Model parameters fitted to the extracted core, no mismatch (sign-off run of bb33a0a)
    :header-rows: 1
 
    * - Parameter
@@ -484,29 +473,29 @@ in the same fixture. model/README.md gives the parameters and the fit in more de
      - ss
      - ff
    * - gain
-     - 19.872 V/V
-     - 19.890 V/V
-     - 19.821 V/V
+     - 19.995 V/V
+     - 19.995 V/V
+     - 19.994 V/V
    * - fpole1
-     - 350.5 kHz
-     - 284.2 kHz
-     - 445.1 kHz
+     - 312.3 kHz
+     - 246.9 kHz
+     - 404.0 kHz
    * - vos_mid
-     - −0.140 mV
-     - −0.127 mV
-     - −0.156 mV
+     - −0.012 mV
+     - −0.012 mV
+     - −0.014 mV
    * - vos_step
-     - 0.3222 mV
-     - 0.3222 mV
-     - 0.3222 mV
+     - 0.3086 mV
+     - 0.3164 mV
+     - 0.3046 mV
    * - en_white
-     - 32.4 nV/√Hz
-     - 29.1 nV/√Hz
-     - 34.3 nV/√Hz
+     - 30.7 nV/√Hz
+     - 28.0 nV/√Hz
+     - 32.2 nV/√Hz
    * - flicker_corner, flicker_exponent
-     - 3.71 kHz, 1.035
-     - 4.21 kHz, 1.019
-     - 3.65 kHz, 1.048
+     - 2.28 kHz, 1.016
+     - 2.70 kHz, 1.000
+     - 2.20 kHz, 1.029
 
 Area
 ----

@@ -22,7 +22,8 @@ Fix
 
 The cascode-gate diode went from W 5 to W 7 µm (L 8 µm), which lifts TB a little at every
 corner, and the degeneration to three units (15 kΩ, about 0.13 V at ff). Four units with
-the wider diode gave 66 mV; three give 79 mV for MCB at ff, 85 C, 1.62 V and 125 mV for the
-sources at ss, −40 C, 1.62 V, on the schematic op-amp. The headroom bench now prints
+the wider diode gave 66 mV on the schematic op-amp. With three units the extracted op-amp
+keeps 110.6 mV on A3's diode-side cascode at ff, 85 C, 1.62 V and 77.9 mV on A3's sources at
+ss, −40 C, 1.62 V (headroom tables of the sign-off run of commit 03c300e). The headroom bench now prints
 source_mv, cascode_mv, mirror_mv, mo_mv and pc_diode_mv beside margin_mv, so the split
 between sources and cascodes is seen at every corner.

@@ -40,9 +40,8 @@ specification and of the second op-amp is in doc/design_review.rst.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of commit
-03c300e (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
-names another run. That run's headroom tables were read again by the margin measurement once
-it learned to take a cascode drawn as two fingers, which it had refused there. In every such run slab_opamp and slab_gain_net are simulated from their
+bb33a0a (`signoff run signoff/slab.toml`, build/signoff/slab/spec/values.csv), unless a row
+names another run. In every such run slab_opamp and slab_gain_net are simulated from their
 capacitance-only extraction and the other cells from their schematics with estimated wire
 loads; "extracted" in the table means this mix, which signoff's own table calls "on the
 schematic" while any cell is still a schematic. The corners are tt (27 C, 1.8 V), ss (−40 C,
@@ -52,7 +51,7 @@ schematic" while any cell is still a schematic. The corners are tt (27 C, 1.8 V)
 |---|---|---|---|---|---|---|
 | chain_typical, chain | chain | 19.7 to 20.3 V/V | 20.011 | 20.005 | 20.017 | extracted |
 | gain | gain | 19.7 to 20.3 V/V | 19.995 | 19.998 | 19.996 | extracted |
-| gain, 24 samples at ff (run once outside CI on the sources of 03c300e) | gain | 19.7 to 20.3 V/V | | | 19.945 to 20.064 | extracted |
+| gain, 24 samples at ff (run once outside CI on the design of 03c300e) | gain | 19.7 to 20.3 V/V | | | 19.945 to 20.064 | extracted |
 | offset_sigma | offset, 24 samples | ≤ 2.0 mV | 0.651 | | | extracted |
 | cmrr, worst sample | cmrr, 24 samples | ≥ 70 dB | 83.9 (sample 9) | | | extracted |
 | trim_step | trim_sweep | 0.25 to 0.4 mV | 0.3091 | 0.3170 | 0.3050 | extracted |
@@ -74,8 +73,8 @@ schematic" while any cell is still a schematic. The corners are tt (27 C, 1.8 V)
 | opamp_gain_loaded_a3 | opamp_loaded | ≥ 80 dB | 104.50 | 104.82 | 103.35 | extracted |
 | gain_net (network alone) | gain_net_alone | 19.7 to 20.3 V/V | 20.0 | 20.0 | 20.0 | slab_gain_net.toml, extracted |
 | offset_trimmed_supply, worst of 24 samples | trim | ≤ 1.0 mV | 0.180 (sample 21) | 0.185 (sample 21) | 0.167 (sample 12) | extracted |
-| offset_trimmed_temp, worst of 24 samples | trim | ≤ 2.0 mV | 0.438 (sample 21) | 1.456 (sample 21) | 0.248 (sample 21) | extracted |
-| offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | as above | | | extracted |
+| offset_trimmed_temp, worst of 24 samples | trim | ≤ 2.0 mV | 0.210 (sample 21) | 0.250 (sample 21) | 0.192 (sample 21) | extracted |
+| offset_trimmed_temp_stretch, worst of 24 samples | trim | ≤ 1.0 mV | 0.210 | 0.250 | 0.192 | extracted |
 | model_fit | model | ≤ 0.15 mV | 0.019 | 0.028 | 0.016 | Verilog-A model against the extracted core |
 | top_code | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
 | top_readback | top | 0 wrong bits | 0 | 0 | 0 | extracted, register co-simulated in Icarus |
@@ -92,71 +91,99 @@ schematic" while any cell is still a schematic. The corners are tt (27 C, 1.8 V)
 | slab_gain_net | 6,110.9 µm² | no violation (KLayout deck and Magic; antenna rules not run) | 44 devices and 5 ports match |
 
 The offset after the production trim is the main figure. Sign-off runs the production
-trim procedure on every mismatch sample at every corner: it finds codes 26 to 37 over the
-72 samples, none at the end of the range, and holds the offset within 0.17 mV over supply
-and 0.57 mV over temperature (ss, sample 19), inside the 1.0 mV stretch row too. Without
-mismatch it finds code 32 at each corner. The loaded open-loop gain misses 80 dB at every
-corner (doc/notes/opamp-loaded-gain.rst), and the noise stretch row is not met: a wider
-pair and mirror reach it only by taking A3's phase margin below its row
-(doc/notes/noise-stretch.rst). The Verilog-A model follows the transistors' offset against code
-within 0.026 mV at every corner, and the production trim run on the model over 1,200 drawn
-channels leaves at most 0.171 mV with none out of range (doc/model_trim_record.txt). Through
-the macro top, the host's write of a recorded code at 10 MHz reaches B0 to B5 and moves the
-offset by 0.32 mV a code at every corner, and a short frame leaves the code as it was. Every
-open item is in signoff/pending, which CI prints.
+trim procedure on every mismatch sample at every corner: it finds codes 27 to 37 over the
+72 samples, none at the end of the range, and holds the offset within 0.19 mV over supply
+and 0.25 mV over temperature (ss, sample 21), inside the 1.0 mV stretch row too. The second
+op-amp, a folded cascode, meets the loaded open-loop gain as A1, A2 and A3 with 16 dB or more
+to spare (doc/notes/opamp-folded-cascode.rst), and the noise stretch row at 54.6 to 58.9
+nV/√Hz. The Verilog-A model follows the transistors' offset against code within 0.028 mV at
+every corner, and the production trim run on the model over 1,200 drawn channels leaves at
+most 0.171 mV with none out of range (doc/model_trim_record.txt, made with the first op-amp's
+fitted step and not run again). Through the macro top, the host's write of a recorded code at
+10 MHz reaches B0 to B5 and moves the offset by 0.30 to 0.32 mV a code at every corner, and a
+short frame leaves the code as it was. Every open item is in signoff/pending, which CI prints.
 
-The four planted faults are caught in that run: a Miller capacitor of a quarter of its area
-fails pm_a3 (10.7° at ff); trim DAC units steered by the bit below their own fail model_fit
-(0.321 mV at every corner); a gain unit shorted by a misplaced dummy tie fails LVS of
-slab_gain_net; and the register's bit counter cleared by CS_N only on an SCK edge fails the
-logic bench (260 failures). The five crossings of the operating ranges (ss and ff at both temperature
-ends with the passives against the transistors, ff hot at 1.62 V) were run once outside CI;
-their table, with the crossings' definitions and the runs behind each row, is in
-doc/crossings.rst, and every row that the corners meet is met there:
+The four planted faults are caught in that run: a Miller capacitor of half its area fails
+pm_a3 (49.7°, 53.1° and 45.2° at tt, ss and ff); trim DAC units steered by the bit below
+their own fail model_fit (0.302 to 0.314 mV); a gain unit shorted by a misplaced dummy tie fails LVS of slab_gain_net; and the
+register's bit counter cleared by CS_N only on an SCK edge fails the logic bench
+(260 failures). The Miller fault was a quarter of the area with the first op-amp; with
+the second, a quarter made the benches' transient start crawl as an oscillating loop does
+(about two minutes an operating point at tt, an hour for the three stab runs), so half is
+planted. The five crossings of the operating
+ranges (ss and ff at both temperature ends with the passives against the transistors, ff hot at
+1.62 V) were run once outside CI on commit bb33a0a; their table, with the crossings'
+definitions and the runs behind each row, is in doc/crossings.rst:
 
 | Figure (limit) | ss_cold_low | ff_hot_high | ff_hot_1v62 | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| bw, kHz (≥ 200) | 474.1 | 267.0 | 438.2 | 265.2 | 480.9 |
-| pm_a1 / pm_a3, deg (≥ 55) | 85.0 / 70.8 | 98.2 / 74.3 | 84.9 / 63.5 | 97.2 / 75.8 | 86.7 / 65.9 |
-| pm_tref, deg (≥ 55) | 71.4 | 69.6 | 73.8 | 71.4 | 68.6 |
-| trim step, mV (0.25 to 0.4) | 0.3254 | 0.3170 | 0.3255 | 0.3242 | 0.3173 |
-| smallest step, mV (≥ 0) | 0.3172 | 0.3130 | 0.3228 | 0.3212 | 0.3152 |
-| trim range, mV (≥ 7.5) | 10.08 | 9.82 | 10.09 | 10.04 | 9.83 |
-| gain, V/V (19.7 to 20.3) | 19.882 | 19.776 | 19.855 | 19.874 | 19.870 |
-| headroom, mV (≥ 50) | 63.8 | 68.8 | 75.1 | 89.7 | 93.9 |
-| bias start, µs (≤ 20) | 0.42 | 0.26 | 0.25 | 0.43 | 0.19 |
-| opamp_ol, dB (≥ 85) | 87.7 | 85.4 | 85.9 | 86.5 | 87.7 |
-| opamp_loaded A1 / A3, dB (≥ 80) | 73.4 / 79.9 | 71.9 / 78.3 | 71.3 / 77.9 | 73.6 / 79.8 | 73.1 / 79.7 |
+| bw, kHz (≥ 200) | 420.6 | 235.2 | 398.9 | 234.8 | 422.7 |
+| pm_a1 / pm_a3, deg (≥ 55) | 66.0 / 62.2 | 80.0 / 73.8 | 67.9 / 63.6 | 78.8 / 72.9 | 67.2 / 63.0 |
+| pm_tref, deg (≥ 55) | 72.5 | 70.8 | 74.7 | 72.5 | 69.8 |
+| trim step, mV (0.25 to 0.4) | 0.3149 | 0.3070 | 0.3058 | 0.3108 | 0.3109 |
+| smallest step, mV (≥ 0) | 0.3093 | 0.2988 | 0.3026 | 0.3047 | 0.3046 |
+| trim range, mV (≥ 7.5) | 9.76 | 9.52 | 9.48 | 9.63 | 9.64 |
+| gain, V/V (19.7 to 20.3) | 19.989 | 19.999 | 19.991 | 19.989 | 19.996 |
+| headroom, mV (≥ 50) | 88.9 | 77.5 | 69.2 | 84.2 | 93.9 |
+| bias start, µs (≤ 20) | 0.43 | 0.27 | 0.25 | 0.43 | 0.19 |
+| opamp_ol, dB (≥ 85) | 109.3 | 108.6 | 106.7 | 108.1 | 109.8 |
+| opamp_loaded A1 / A2 / A3, dB (≥ 80) | 99.7 / 97.8 / 104.7 | 98.5 / 96.7 / 103.6 | 97.5 / 95.7 / 102.4 | 98.4 / 96.6 / 103.4 | 100.0 / 98.1 / 105.1 |
+| offset at mid code, mV | -0.0014 | -0.0134 | -0.0145 | -0.0105 | -0.0040 |
 
-These crossing runs (`make crossings`) were made before the benches took their operating
-points from a transient from rest, and were not run again since.
+Every row that the corners meet is met at the crossings; the bandwidth at the hot crossings
+with high passives (234.8 and 235.2 kHz) is the thinnest against the 240 kHz aimed at.
 
 ## Run time
 
 Plain Newton iteration from zero fails on the channel, and a point reached by gmin or source
-stepping does not continue to the next point of a sweep, so every operating point went
-through ngspice's whole ladder (9,198 iterations, 46 s at tt). The benches now take their
-operating points from a transient from rest (benches/op_transient.inc,
-doc/notes/operating-point.rst): 4 to 8 s at tt. One run of the trim bench at tt takes 38 to
-46 s on one thread against its 40 s budget (trim_runtime in signoff/pending). The trim sweep
-steps its 64 codes in one transient, 4 µs a code; one run at tt takes about 75 s under
-`signoff sim` (a transient of about 60 s), over its 1-minute aim
-(doc/notes/trim-sweep-time.rst).
+stepping does not continue to the next point of a sweep, so every bench takes its operating
+points from a transient from rest (benches/op_transient.inc, doc/notes/operating-point.rst).
+The second op-amp did not change that: one fresh operating point still needs gmin stepping
+(3,749 Newton iterations at tt), and its transient start takes 1,635 iterations, about 14 s
+at tt, against about 600 for the first op-amp. signoff notes the transient start of every
+channel bench ("an operating point converged only by ngspice's transient fallback"), since
+ngspice reports the transient operating point as a fallback.
 
-The CMRR bench takes three operating points instead of four (the figure of four to 0.02 dB
-over the 24 samples at tt), the power bench reads the supply current at the transient
-operating point instead of averaging a 60 µs transient (0.868 against 0.865 mW), and the
-late-REF transient of the start-up bench is 40 µs instead of 90 µs. Together they save about
-5 CPU-minutes, against about 18 that the model, top, logic and flow benches and their faults
-add.
+The whole of `.ci/run`, on a fresh clone of commit bb33a0a with an empty HOME and 8 cores,
+took 59.7 minutes (3,579 s) and 6.41 CPU-hours (22,734 s user and 340 s system);
+`make test` took about 1.3 minutes when run alone, and the last 12 minutes, the planted
+faults, shared the machine with the crossing runs below. That is over the 30-minute and 3-CPU-hour aims and
+over the 4-hour bound that a 2-core machine with 120 minutes allows (about 3.2 hours on two cores); ci_runtime
+stays in signoff/pending. The measured cost of each bench in that run, summed over its runs
+(wall time of each one-thread run, with eight runs side by side; the register's logic benches
+and their fault write no run folder that this can be read from, and are left out):
 
-The whole of `.ci/run`, on a fresh clone of commit 92ff5d6 with an empty HOME and 8 cores,
-took 33.0 minutes (1,981 s) and 3.89 CPU-hours (13,695 s user and 306 s system); `make test`
-is about a minute of it. The trim sweep is 113 of those CPU-minutes and the trim bench 57. The
-4-hour bound is met, and the 30-minute aim is missed (ci_runtime in signoff/pending). On a
-2-core machine the run would take about 117 minutes of its 120. Earlier runs, before the
-model, the register and the top: c3eb3b7 took 29.8 minutes and 3.62 CPU-hours, 773d3bd 30.3
-minutes and 3.64, 49c372e 29.0 minutes and 3.51, 64a6042 30.6 minutes and 3.71.
+| Bench | Runs | Time (min) | Share |
+|---|---|---|---|
+| trim_sweep | 75 | 171.0 | 44.1 % |
+| trim | 72 | 99.3 | 25.6 % |
+| cmrr | 24 | 24.5 | 6.3 % |
+| fault miller_half | 3 | 18.4 | 4.7 % |
+| stab | 3 | 15.0 | 3.9 % |
+| fault dac_steering_shift | 3 | 9.7 | 2.5 % |
+| offset | 24 | 9.5 | 2.4 % |
+| bias_start | 3 | 9.3 | 2.4 % |
+| chain | 3 | 7.6 | 2.0 % |
+| model | 3 | 7.3 | 1.9 % |
+| gain | 3 | 4.5 | 1.1 % |
+| top | 3 | 4.2 | 1.1 % |
+| headroom | 4 | 2.9 | 0.8 % |
+| noise | 3 | 1.4 | 0.4 % |
+| flow | 1 | 1.2 | 0.3 % |
+| opamp_loaded | 3 | 1.2 | 0.3 % |
+| bw | 1 | 0.4 | 0.1 % |
+| power | 1 | 0.4 | 0.1 % |
+| opamp_ol | 3 | 0.1 | 0.0 % |
+| all benches | | 388 | |
+
+The trim sweep and the trim bench are most of it, because each of their runs (75 and 72)
+steps the whole channel through a transient: the staircase of 64 codes
+at 4 µs a code (about 90 s a run at tt, trim_sweep_runtime in signoff/pending) and the
+production trim's 17 settled points (about 80 s a run, trim_runtime). The cuts tried, a
+shorter staircase, larger time steps, looser tolerances and a shorter trim settle, either
+saved a few per cent or moved the figures, and are in doc/notes/trim-sweep-time.rst and
+doc/notes/operating-point.rst. The earlier runs: 92ff5d6 (first op-amp, with the model, the
+register and the top) took 33.0 minutes and 3.89 CPU-hours, c3eb3b7 29.8 minutes and 3.62.
 
 ## Set-up and use
 

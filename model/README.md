@@ -44,16 +44,16 @@ model's curve by the gain error.
 The bench writes the fitted card (`slab_fitted.spice`) and both curves (`model_vos.txt`) into
 its run folder. One run takes about 90 to 100 s on one thread, most of it the staircase.
 
-Results without mismatch, extracted core, from `signoff sim signoff/slab.toml model --corner tt,ss,ff --samples 0` (the runs that `make plots` also makes):
+Results without mismatch, extracted core, from the model bench in the sign-off run of `.ci/run` on commit bb33a0a (`signoff sim signoff/slab.toml model --corner tt,ss,ff --samples 0` makes the same runs):
 
 | Corner | max_err_mv | Gain (V/V) | -3 dB (kHz) | Noise at 1 kHz (nV/rtHz) | Step (mV) |
 |---|---|---|---|---|---|
-| tt | 0.0184 | 19.872 / 19.872 | 350.46 / 350.46 | 72.51 / 71.99 | 0.3222 |
-| ss | 0.0261 | 19.890 / 19.890 | 284.22 / 284.22 | 67.93 / 67.45 | 0.3222 |
-| ff | 0.0153 | 19.821 / 19.821 | 445.10 / 445.10 | 76.69 / 76.14 | 0.3222 |
+| tt | 0.0193 | 19.995 / 19.995 | 312.28 / 312.28 | 56.84 / 56.38 | 0.3086 |
+| ss | 0.0281 | 19.995 / 19.995 | 246.94 / 246.94 | 54.63 / 54.19 | 0.3164 |
+| ff | 0.0159 | 19.994 / 19.994 | 404.01 / 404.01 | 58.91 / 58.44 | 0.3046 |
 
 Pairs are transistors / model. The noise includes the bridge in both. The model's noise is
-0.7 % low at 1 kHz, because the channel's flicker spectrum bends slightly and a single power
+0.8 % low at 1 kHz, because the channel's flicker spectrum bends slightly and a single power
 law is fitted from 10 Hz to 20 kHz.
 
 ## Trim record
