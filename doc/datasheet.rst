@@ -441,7 +441,8 @@ external pin that the bench drives.
 
 The first plot comes from the model bench at each corner, the second from the trim bench over
 the 24 samples at tt (its held points at 1.8 V), and the third from the bandwidth bench at each
-corner; ``make plots`` makes all three from fresh runs.
+corner; ``make plots`` makes all three from fresh runs, and made these on the sources of
+commit 275e33f (extracted op-amp and gain network, other cells schematic).
 
 Model
 -----
@@ -577,7 +578,8 @@ device of each group, the drop on its own degeneration resistor, and the effecti
 Veff = (VGS − VT) + 2 I R, which sets the current mismatch σ(ΔI/I) ≈ 2 σ(ΔVT) / Veff. σ(ΔVT)
 of a pair of stacks follows from the kit's mismatch coefficients (3.36 mV·µm for nfet_01v8,
 5.86 mV·µm for pfet_01v8) and the gate area of one stack. The figures come from
-``make overdrive`` (benches/overdrive.sp on the schematic, A1 for the op-amp groups).
+``make overdrive`` (benches/overdrive.sp on the schematic, A1 for the op-amp groups), run on
+the sources of commit 275e33f.
 
 .. list-table::
    :header-rows: 1
@@ -587,21 +589,26 @@ of a pair of stacks follows from the kit's mismatch coefficients (3.36 mV·µm f
      - Degeneration, tt / ss
      - Veff at tt
      - σ(ΔI/I) at tt
-   * - G1 input pairs (lvt, moderate inversion by design)
-     - 20 / −1 mV
+   * - G1 input pairs (lvt, moderate inversion by design), 4 × W 30 L 3
+     - −17 / −32 mV
      - none
      - n/a
      - n/a
-   * - G4 drain sources, 4 × W 100 L 0.75
-     - 95 / 73 mV
-     - 95 / 79 mV
-     - 285 mV
-     - 0.34 %
-   * - G5 mirror, 4 × W 10 L 0.75
-     - 135 / 81 mV
-     - 167 / 134 mV
-     - 470 mV
-     - 0.37 %
+   * - G4 drain sources, 4 × W 125 L 0.75
+     - 96 / 74 mV
+     - 94 / 78 mV
+     - 284 mV
+     - 0.21 %
+   * - G5a cascodes (lvt), W 20 L 1
+     - 114 / 73 mV
+     - none
+     - 114 mV
+     - not in the offset
+   * - G5 mirror, two stacks of 8 × W 20 L 0.75 a side
+     - 116 / 67 mV
+     - 97 / 78 mV
+     - 310 mV
+     - 0.14 %
    * - G6 tails, 7 × W 100 L 0.75
      - 72 / 33 mV
      - none
@@ -617,15 +624,20 @@ of a pair of stacks follows from the kit's mismatch coefficients (3.36 mV·µm f
      - none
      - 369 mV
      - 0.7 % (pfet_01v8 coefficient)
+   * - second stage MO, W 55 L 1
+     - 83 / 45 mV
+     - none
+     - 83 mV
+     - not matched
    * - G9 DAC unit, 3 × W 1.2 L 0.75 (one unit)
-     - 231 / 203 mV
+     - 237 / 209 mV
      - none
-     - 231 mV
-     - 3.1 %
+     - 237 mV
+     - 3.0 %
    * - G10 attenuators, 14 × W 2 L 0.75
-     - 215 / 165 mV
+     - 221 / 170 mV
      - none
-     - 215 mV
+     - 221 mV
      - 1.0 %
    * - G11 beta pair (lvt)
      - 33 / 9 mV
@@ -636,6 +648,6 @@ of a pair of stacks follows from the kit's mismatch coefficients (3.36 mV·µm f
 The tails and the bias diodes are the exception to high overdrive. A3's inputs fall to
 0.74 V at ss, −40 C and −FS, which leaves the tail about 0.16 V, so its overdrive is kept low
 and its area large. The tail's mismatch does not enter the offset, and at 0.6 % it is well
-inside the 2 % of the plan. The G9 unit at 3.1 % (one unit against the mean) is just over the
+inside the 2 % of the plan. The G9 unit at 3.0 % (one unit against the mean) is at the
 plan's 3 %; the trim stays monotonic over every mismatch sample that sign-off runs
 (trim_monotonic). The input pairs and the beta pair run in moderate inversion by design.
