@@ -57,7 +57,11 @@ Pins
      - bridge outputs, common mode at half the supply
    * - REF
      - input
-     - output reference, 0.9 V, also the reference of the trim DAC
+     - output reference, 0.9 V, also the reference of the trim DAC. REF sinks the current
+       of the DAC's divider (about 100 kΩ to VSS) and of R4 (100 kΩ to NP), which moves
+       with the signal, so it must be driven from a low-impedance source. Every channel
+       figure here holds with REF driven through 10 Ω. A resistance in series with REF
+       adds to R4, which lowers CMRR and moves the gain.
    * - OUT
      - output
      - REF + 20 (INP − INN), into 10 pF and a 4 pF sampling capacitor
@@ -177,7 +181,7 @@ to read the code it sends a frame that starts with 0.
    SDO      ____________< T5 >< T4 >< T3 >< T2 >< T1 >< T0 >______
                                                          ^ TRIM loads (F = 1)
 
-.. list-table:: Host timing, as constrained in the flow (scripts/flow/slab_trim_reg.sdc)
+.. list-table:: Host timing, as constrained in the flow (scripts/flow/slab_trim_reg.sdc), and SDO at the pin as run in the top bench
    :header-rows: 1
 
    * - Parameter
@@ -186,8 +190,14 @@ to read the code it sends a frame that starts with 0.
      - 10 MHz at most
    * - SDI and CS_N change
      - 5 to 20 ns after the falling edge of SCK, with SCK idle low while CS_N moves
-   * - SDO valid
-     - within 30 ns of the falling edge of SCK (20 ns budget before the rising edge)
+   * - SDO valid at the register
+     - within 30 ns of the falling edge of SCK at the register's own port, under the flow's
+       0.01 pF load (20 ns budget before the rising edge)
+   * - SDO at the pin
+     - driven through an inv_1 and an inv_4 of slab_top, whose delay grows with the load.
+       Only 2 pF was run (top bench, tt, ss and ff, register co-simulated from its RTL, so
+       without its own delay): every bit was right 45 ns after the falling edge at 10 MHz.
+       No delay is given for a larger load.
    * - RST_N
      - asynchronous, released while SCK is idle
 
@@ -289,7 +299,7 @@ for rows judged over the 24 mismatch samples, and the corners are tt (27 C, 1.8 
      - Extracted core
      - Model
    * - Gain
-     - bridge ±FS, DC, tt / ss / ff
+     - bridge ±FS, DC, REF through 10 Ω, tt / ss / ff
      - 19.7 to 20.3 V/V
      - 19.988 / 20.010 / 19.991
      - 19.995 / 19.998 / 19.996
@@ -349,7 +359,7 @@ for rows judged over the 24 mismatch samples, and the corners are tt (27 C, 1.8 
      - 
      - 0.019 / 0.028 / 0.016 mV against the extracted core
    * - CMRR
-     - DC, ±100 mV common mode; worst of 24 samples
+     - DC, ±100 mV common mode, REF through 10 Ω; worst of 24 samples
      - 70 dB
      - not run
      - 83.9 dB (sample 9)
