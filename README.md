@@ -149,7 +149,10 @@ took 59.7 minutes (3,579 s) and 6.41 CPU-hours (22,734 s user and 340 s system);
 `make test` took about 1.3 minutes when run alone, and the last 12 minutes, the planted
 faults, shared the machine with the crossing runs below. That is over the 30-minute and 3-CPU-hour aims and
 over the 4-hour bound that a 2-core machine with 120 minutes allows (about 3.2 hours on two cores); ci_runtime
-stays in signoff/pending. The measured cost of each bench in that run, summed over its runs
+stays in signoff/pending. The later run on a fresh clone of commit 3489428 (empty HOME, 8 cores), whose change
+touched documents only, took 58.1 minutes (3,484 s) and 6.55 CPU-hours (23,323 s user and
+265 s system) with the machine to itself, so the bounds are still missed. The measured
+cost of each bench in the run of bb33a0a, summed over its runs
 (wall time of each one-thread run, with eight runs side by side; the register's logic benches
 and their fault write no run folder that this can be read from, and are left out):
 
